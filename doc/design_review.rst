@@ -1,0 +1,92 @@
+=============================================
+isard-telemetry converter: plan review record
+=============================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a case worked through the plan that failed.
+The table gives the case, its severity, the fix now in the plan, and the test or run that covers it.
+Where no test covers a finding yet, the reason is given and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold with vcm at 0.75 V a pfet_01v8 input pair sits below threshold, so fine decisions take microseconds and the SR latch keeps a stale bit.
+     - high
+     - pfet_01v8_lvt input pair and vcm at 0.6 V. The decision-time budget holds at ss_cold and ss_hot.
+     - ``comparator`` bench (``decision_ns`` for 0.5 LSB) at ss_cold and ss_hot. ``convert`` and ``trim`` at ss_cold.
+   * - R2
+     - At ss_cold the plain top-plate NMOS cannot return the top plate to vcm after a 1.5 V input step within the track phase, and its conductance during tracking gives HD2 near -50 dBc.
+     - high
+     - vcm at 0.6 V, the DAC at mid-code before each track phase (top-plate step limited to about 0.65 V), switch sized for that step at ss_cold, and the sampling edge inside calibration.
+     - ``convert`` inputs alternate low and high at every corner. ``track`` contains sample_driver. The tracking HD2 of the model is not built yet.
+   * - R3
+     - Six complementary trim bits cannot give both a 1 mV step at ff_hot and a 25 mV range at ss_cold, and code 32 left half a step of imbalance.
+     - high
+     - Eight complementary bits and one fixed unit on lat_n, so code 128 is balanced. Majority of three, 51 cycles.
+     - ``trim`` bench prints step and span at every corner. ``calibration_cycles`` row.
+   * - R4
+     - The boost capacitor was charged only by track, which is low through reset and calibration, so the first conversion reads near zero.
+     - high
+     - The clock booster runs from clk from the supply ramp on.
+     - ``convert`` starts from a supply ramp with its first input near full scale. ``gate_startup`` row.
+   * - R5
+     - The first frame after calibration registered an unconverted code and pulsed valid.
+     - medium
+     - A first-frame flag holds valid low until a whole frame has converted.
+     - Icarus sequencer test (no valid before one whole frame after cal_done). ``convert`` checks the first code.
+   * - R6
+     - With vin at 1.5 V in track, vg reaches about 3 to 3.5 V and the cascode of the pull-down sees up to 2.3 V drain to source.
+     - medium
+     - The rule is gate oxide at most vdd and conducting Vds at most vdd. The cascode off-state Vds is the one recorded exception.
+     - ``track`` prints the largest oxide voltage, conducting Vds and the cascode's off-state Vds.
+   * - R7
+     - SNDR terms were not referred to the input through the top-plate attenuation, and were taken at the wrong corner.
+     - medium
+     - Every term referred through the attenuation at its worst corner (ff_hot, low capacitance).
+     - Model bench, not built yet.
+   * - R8
+     - At ff_hot the DC budget summed to 3.13 LSB with uncalibrated injection and a 2 mV trim residual.
+     - high
+     - Injection is inside calibration and the residual target is 1 mV at ff_hot.
+     - ``convert`` at ff_hot. ``trim`` residual at ff_hot.
+   * - R9
+     - The model's agreement run compared a noiseless transistor run with a model that lacked injection, leakage and kickback.
+     - medium
+     - The agreement run has noise and mismatch off and takes its offset terms from block benches at the corner.
+     - Model bench, not built yet.
+   * - R10
+     - The CPU budget left out the model bench.
+     - medium
+     - Recounted, drawn cells get short rows, faults aim at short benches.
+     - CPU time of each bench and CI wall time in the design notes.
+
+2. Second review
+================
+
+A second reading of the plan raised one more case.
+It is kept here with the state of the design at the time of this record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The DC and strike rows are held to the extracted core, but the plan simulates each extracted cell only on its own, and a drawn cell loses its wire-load estimates. Once drawn, convert and strike would run on schematics with neither estimated nor extracted parasitics, so unequal latch-node capacitance, sgate coupling or extra pull-down resistance in the layout would go unseen.
+     - high
+     - convert and strike must instantiate the extracted netlists of all four drawn cells, built in the same CI run, and fail when one is missing. Estimated wire loads stay wherever a schematic is still simulated.
+     - Not built yet, because no cell is drawn. The rule stands in the pending rows of the four layouts and of the extracted-core rows.

@@ -1,0 +1,62 @@
+* ==============================================================================
+* isard_adc.spice   converter core and macro above the cells
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Analog core
+* ------------------------------------------------------------------------------
+
+.subckt isard_adc_core vdd vss vin vref vcm clk sample track comp_en
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ t7 t6 t5 t4 t3 t2 t1 t0
++ comp sgate vg top
+
+* input network
+xgate   vdd vss clk track vin vg gate_generator
+xswitch9  vdd vss vin vref vg track b9 bot9 bit_switch
+xswitch8  vdd vss vin vref vg track b8 bot8 bit_switch
+xswitch7  vdd vss vin vref vg track b7 bot7 bit_switch
+xswitch6  vdd vss vin vref vg track b6 bot6 bit_switch
+xswitch5  vdd vss vin vref vg track b5 bot5 bit_switch
+xswitch4  vdd vss vin vref vg track b4 bot4 bit_switch
+xswitch3  vdd vss vin vref vg track b3 bot3 bit_switch
+xswitch2  vdd vss vin vref vg track b2 bot2 bit_switch
+xswitch1  vdd vss vin vref vg track b1 bot1 bit_switch
+xswitch0  vdd vss vin vref vg track b0 bot0 bit_switch
+xswitchd  vdd vss vin vref vg track vss botd bit_switch
+
+* capacitor array and top-plate switch
+xdac    top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd vss cdac
+xsample vdd vss sample top vcm sgate sample_driver
+
+* comparator and offset trim
+xcomp   vdd vss clk comp_en top vcm comp lat_p lat_n comparator
+xtrim   vdd vss lat_p lat_n t7 t6 t5 t4 t3 t2 t1 t0 trim_array
+
+* vcm decoupling, about 5 pF
+* The top-plate switch draws up to 2 pC from vcm in each track phase, and vcm
+* comes through 1 kOhm, so the charge is taken from this capacitor instead.
+xdecap0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecap1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecap2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecap3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends isard_adc_core
+
+* ------------------------------------------------------------------------------
+* Converter macro with its sequencer
+* ------------------------------------------------------------------------------
+
+* sgate, vg and top are brought out for strike benches and probes.
+.subckt isard_adc vdd vss vin vref vcm clk rst_n
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cal_done
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ sgate vg top
+xcore vdd vss vin vref vcm clk sample track comp_en
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ comp sgate vg top isard_adc_core
+xsequencer vdd vss clk rst_n comp sample track comp_en
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cal_done isard_sequencer
+.ends isard_adc

@@ -1,0 +1,254 @@
+# ==============================================================================
+# test_measure.py   known answers for the bench measurements
+# ==============================================================================
+
+import os
+
+import pytest
+
+from isard import measure, posts
+
+VDD = 1.8
+VREF = 1.5
+PERIOD = 1.0 / 600e3
+
+
+def square(times, period, high=VDD, delay=0.0):
+    return [high if ((when - delay) % period) < period / 2 and when >= delay else 0.0 for when in times]
+
+
+def write_wrdata(path, time, columns):
+    with open(path, "w") as handle:
+        for index, when in enumerate(time):
+            handle.write(" ".join(f"{when:.12e} {column[index]:.6e}" for column in columns) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Waveform primitives
+# ------------------------------------------------------------------------------
+
+def test_value_at_interpolates():
+    assert measure.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+
+
+def test_value_at_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0, 1], [0, 1], 2)
+
+
+def test_crossings_direction():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 2, 0, 2, 0]
+    assert measure.crossings(time, values, 1, rising=True) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, values, 1, rising=False) == pytest.approx([1.5, 3.5])
+
+
+def test_read_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["a", "b"])
+
+
+def test_read_wrdata_short_row_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1 0 2\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["a", "b"])
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"), ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def test_ideal_code_known_answers():
+    lsb = VREF / 1024
+    assert measure.ideal_code(0.5 * lsb, VREF) == 0
+    assert measure.ideal_code(511.5 * lsb, VREF) == 511
+    assert measure.ideal_code(1000.5 * lsb, VREF) == 1000
+    assert measure.ideal_code(2.0, VREF) == 1023
+    assert measure.ideal_code(-0.1, VREF) == 0
+
+
+def test_read_code_bit_order():
+    time = [0, 1]
+    bits = [[VDD, VDD]] + [[0, 0]] * 8 + [[VDD, VDD]]
+    assert measure.read_code(time, bits, 0.5, VDD / 2) == 513
+
+
+def test_worst_code_error_both_orders():
+    assert measure.worst_code_error([10, 20, 33], [10, 22, 30]) == 3
+    assert measure.worst_code_error([33, 20, 10], [30, 22, 10]) == 3
+    assert measure.worst_code_error([8, 20], [10, 20]) == 2
+
+
+def test_worst_code_error_count_mismatch_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_code_error([1, 2], [1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_code_error([], [])
+
+
+def test_good_codes_counts_within_one_lsb():
+    assert measure.good_codes([100, 101, 99, 102, 98, 100], 100) == 4
+    assert measure.good_codes([98, 102], 100) == 0
+
+
+def test_good_codes_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.good_codes([], 100)
+
+
+def test_calibration_cycles_counts_edges():
+    step = PERIOD / 40
+    time = [index * step for index in range(40 * 70)]
+    clock = square(time, PERIOD, delay=PERIOD / 4)
+    release = 2.1 * PERIOD
+    finish = release + 51 * PERIOD
+    reset_n = [VDD if when > release else 0.0 for when in time]
+    cal_done = [VDD if when > finish else 0.0 for when in time]
+    assert measure.calibration_cycles(time, clock, reset_n, cal_done, VDD / 2) == 51
+
+
+def test_calibration_cycles_without_done_fails():
+    time = [0, 1, 2, 3]
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_cycles(time, [0, VDD, 0, VDD], [0, VDD, VDD, VDD], [0, 0, 0, 0], VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+# Offset from a staircase
+# ------------------------------------------------------------------------------
+
+def test_staircase_offset_known_answer():
+    levels = [-2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+    assert measure.staircase_offset(levels, [1, 1, 1, 1, 0, 0]) == pytest.approx(1.5)
+    assert measure.staircase_offset(levels, [1, 0, 0, 0, 0, 0]) == pytest.approx(-1.5)
+
+
+def test_staircase_offset_out_of_range_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset([0.0, 1.0, 2.0], [1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset([0.0, 1.0, 2.0], [0, 0, 0])
+
+
+def test_staircase_offset_non_monotonic_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset([0.0, 1.0, 2.0, 3.0], [1, 0, 1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_offset([0.0, 1.0, 2.0], [1, 2, 0])
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def test_average_power_known_answer():
+    time = [0.0, 1e-6, 2e-6]
+    current = [-1e-6, -3e-6, -1e-6]
+    # average current 2 uA from 1.8 V is 3.6 uW
+    assert measure.average_power_uw(time, [current], [1.8], 0.0, 2e-6) == pytest.approx(3.6)
+
+
+def test_average_power_sign_and_sum():
+    time = [0.0, 1e-6]
+    supply = [-2e-6, -2e-6]
+    reference = [-1e-6, -1e-6]
+    assert measure.average_power_uw(time, [supply, reference], [1.8, 1.5], 0.0, 1e-6) == pytest.approx(5.1)
+    assert measure.average_power_uw(time, [[2e-6, 2e-6]], [1.8], 0.0, 1e-6) == pytest.approx(-3.6)
+
+
+def test_average_power_empty_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average_power_uw([0, 1], [[0, 0]], [1.8], 1, 1)
+
+
+def test_parse_figures():
+    text = "junk line\nlogic_uw = 1.25\n  total_uw=3e-1\nnot = a number\n"
+    assert measure.parse_figures(text) == {"logic_uw": 1.25, "total_uw": 0.3}
+
+
+# ------------------------------------------------------------------------------
+# Whole-converter post-processing on a synthetic record
+# ------------------------------------------------------------------------------
+
+def synthetic_convert(path, codes, inputs, shift_input=False):
+    """A converter record: calibration, then one valid strobe a frame."""
+    step = PERIOD / 20
+    release = 3 * PERIOD + 0.3 * PERIOD
+    finish = release + 51 * PERIOD
+    first_valid = finish + 2 * 12 * PERIOD
+    total = first_valid + len(codes) * 12 * PERIOD + 2 * PERIOD
+    time = [index * step for index in range(int(total / step))]
+    clock = square(time, PERIOD)
+    reset_n = [VDD if when > release else 0.0 for when in time]
+    cal_done = [VDD if when > finish else 0.0 for when in time]
+    valid = [0.0] * len(time)
+    bits = [[0.0] * len(time) for _ in range(10)]
+    vin = [inputs[0]] * len(time)
+    for frame, (code, level) in enumerate(zip(codes, inputs)):
+        strobe = first_valid + frame * 12 * PERIOD
+        sampled = strobe - posts.SAMPLE_BEFORE_VALID * PERIOD
+        for index, when in enumerate(time):
+            if strobe <= when < strobe + PERIOD:
+                valid[index] = VDD
+            if when >= strobe:
+                for bit in range(10):
+                    bits[bit][index] = VDD if (code >> (9 - bit)) & 1 else 0.0
+            change = sampled - (6 * PERIOD if not shift_input else 0.5 * PERIOD)
+            if when >= change:
+                vin[index] = level
+    write_wrdata(path, time, [clock, reset_n, cal_done, valid, vin, *bits])
+
+
+def test_convert_post_known_answer(tmp_path, capsys):
+    lsb = VREF / 1024
+    wanted = [1000, 20, 900, 100, 700, 300, 600, 400]
+    inputs = [(code + 0.5) * lsb for code in wanted]
+    measured = list(wanted)
+    measured[3] += 2
+    measured[6] -= 3
+    synthetic_convert(str(tmp_path / "convert.txt"), measured, inputs)
+    posts.convert(str(tmp_path), VDD, VREF)
+    figures = measure.parse_figures(capsys.readouterr().out)
+    assert figures["error_lsb"] == 3
+    assert figures["cal_cycles"] == 51
+    assert figures["code_0"] == 1000
+
+
+def test_convert_post_moving_input_fails(tmp_path):
+    lsb = VREF / 1024
+    wanted = [1000, 20, 900, 100, 700, 300, 600, 400]
+    inputs = [(code + 0.5) * lsb for code in wanted]
+    synthetic_convert(str(tmp_path / "convert.txt"), wanted, inputs, shift_input=True)
+    with pytest.raises(measure.MeasureError):
+        posts.convert(str(tmp_path), VDD, VREF)
+
+
+def test_convert_post_too_few_codes_fails(tmp_path):
+    lsb = VREF / 1024
+    synthetic_convert(str(tmp_path / "convert.txt"), [1000, 20], [1000.5 * lsb, 20.5 * lsb])
+    with pytest.raises(measure.MeasureError):
+        posts.convert(str(tmp_path), VDD, VREF)
+
+
+def test_strike_post_counts(tmp_path, capsys):
+    lsb = VREF / 1024
+    codes = [300] + [300] * 10 + [301, 299, 302, 250, 300, 298]
+    synthetic_convert(str(tmp_path / "strike.txt"), codes, [300.5 * lsb] * len(codes))
+    posts.strike(str(tmp_path), VDD, VREF)
+    figures = measure.parse_figures(capsys.readouterr().out)
+    assert figures["good_codes"] == 13
+    assert figures["reference_code"] == 300
+
+
+def test_posts_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert posts.main(["posts", "convert"]) == 1
+    assert posts.main(["posts", "nonsense"]) == 2
