@@ -1,5 +1,50 @@
 # ==============================================================================
-# rtl.mk   sequencer build rules
+# rtl.mk   sequencer build, logic tests and power
 # ==============================================================================
 
-rtl:
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+RTL_SOURCES  := rtl/isard_sequencer.sv
+LOGIC_BENCHES := tb_isard_sequencer tb_isard_sequencer_reset
+
+.PHONY: rtl logic-test logic-power
+
+# ------------------------------------------------------------------------------
+# Design compiled for ngspice d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/isard_sequencer.vvp
+
+build/rtl/isard_sequencer.vvp: rtl/isard_sequencer_cosim.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s isard_sequencer_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Icarus benches
+# ------------------------------------------------------------------------------
+# Each bench closes with "N passed, M failed". A bench that stops before that
+# line counts as one failure.
+
+build/rtl/tests/%.vvp: tests/logic/%.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl/tests
+	$(IVERILOG) -g2012 -s $* -o $@ $^
+
+logic-test: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
+	@total=0; \
+	for bench in $(LOGIC_BENCHES); do \
+	  $(VVP) -n build/rtl/tests/$$bench.vvp > build/rtl/tests/$$bench.log 2>&1; \
+	  line=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/rtl/tests/$$bench.log | tail -1); \
+	  echo "$$bench: $${line:-no closing line}"; \
+	  failed=$$(echo "$$line" | sed -n 's/.* passed, \([0-9]*\) failed/\1/p'); \
+	  total=$$((total + $${failed:-1})); \
+	done; \
+	grep -h '^reset_unknowns = ' build/rtl/tests/tb_isard_sequencer_reset.log || echo "reset_unknowns = 33"; \
+	echo "failures = $$total"; \
+	test $$total -eq 0
+
+# ------------------------------------------------------------------------------
+# Power from OpenSTA
+# ------------------------------------------------------------------------------
+
+logic-power:
+	$(PYTHON) scripts/sequencer_power.py

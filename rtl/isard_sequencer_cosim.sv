@@ -1,0 +1,44 @@
+// ==============================================================================
+// isard_sequencer_cosim.sv   sequencer wrapper for ngspice d_cosim
+// ==============================================================================
+
+// Unit and precision are kept equal because the Icarus shim scales its time
+// steps by one of them only.
+`timescale 1ps / 1ps
+
+module isard_sequencer_cosim (
+    input  wire [2:0]  stimulus,
+    output wire [20:0] drive,
+    output wire [11:0] result
+);
+
+  wire       sample;
+  wire       track;
+  wire       comp_en;
+  wire [9:0] dac_bits;
+  wire [7:0] trim;
+  wire [9:0] code;
+  wire       valid;
+  wire       cal_done;
+
+  isard_sequencer sequencer (
+      .clk      (stimulus[2]),
+      .rst_n    (stimulus[1]),
+      .comp     (stimulus[0]),
+      .sample   (sample),
+      .track    (track),
+      .comp_en  (comp_en),
+      .dac_bits (dac_bits),
+      .trim     (trim),
+      .code     (code),
+      .valid    (valid),
+      .cal_done (cal_done)
+  );
+
+  // d_cosim maps the first pin of each vector to its most significant bit.
+  // The outputs are split in two because the Icarus shim passes at most 32
+  // bits a port, and a 33-bit port stalls the simulation.
+  assign drive  = {sample, track, comp_en, dac_bits, trim};
+  assign result = {code, valid, cal_done};
+
+endmodule
