@@ -10,7 +10,7 @@ XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1;
 CELLS     := $(notdir $(wildcard cells/*))
 CELL_NETS := $(foreach c,$(CELLS),build/cells/$(c).spice)
 
-.PHONY: all cells rtl test clean
+.PHONY: all cells rtl test convert-tt signoff clean
 
 all: cells rtl
 
@@ -20,10 +20,25 @@ all: cells rtl
 
 cells: $(CELL_NETS)
 
-build/cells/%.spice: cells/%/%.sch
+.SECONDEXPANSION:
+build/cells/%.spice: cells/$$*/$$*.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic-test
+
+convert-tt: all
+	signoff sim signoff/isard_adc.toml convert --corner tt --samples 0
+
+signoff: all
+	signoff run signoff/isard_adc.toml
 
 # ------------------------------------------------------------------------------
 # Sequencer and capacitor array rules

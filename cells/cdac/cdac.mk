@@ -1,3 +1,6 @@
 # ==============================================================================
 # cdac.mk   capacitor array schematic generation
 # ==============================================================================
+
+cells/cdac/cdac.sch: scripts/cdac_schematic.py
+	$(PYTHON) scripts/cdac_schematic.py $@

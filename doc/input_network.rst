@@ -1,0 +1,184 @@
+=============================================================================
+Input network
+=============================================================================
+
+1. Design
+=========
+
+The input network samples vin on the bottom plates of the capacitor DAC while
+the top plate is held at vcm. It contains four schematic cells: the
+bootstrapped gate generator, eleven copies of bit_switch (bits 9 to 0 and the
+dummy), the sample driver with the top-plate switch, and the 1024-unit cdac.
+
+The gate generator follows Abo and Gray. While track is low, a clock booster
+clocked by clk lifts the gate of Mcharge so that the boost capacitor Cboot is
+charged to vdd, and cap_bot is held at vss. The booster runs from the supply
+ramp on, so Cboot is full before the first track phase. When track rises, Mkick
+pulls the gate of the bootstrap PMOS Mpass to cap_bot, vg rises, and Minput
+lifts cap_bot to vin, so vg settles near vin + 0.9 vdd. cap_bot is released
+about 2 ns after Mkick fires, so vg is already near vdd when the capacitor
+starts to float. When track falls, vg is pulled to vss through the cascoded
+pull-down (Mcascode gated by vdd, Mpull).
+
+Each bit_switch connects its bottom plate to vin through an NMOS whose gate is
+vg. After the sampling instant the reference PMOS or the ground NMOS takes
+over. Both are driven from a delayed copy of track, so they open before vg
+rises and close only after vg has fallen. The sample driver turns the
+top-plate NMOS on while sample is high, and its output sgate is a port.
+
+2. Ports
+========
+
+The gate generator has the ports below, in subcircuit order.
+
+====== ========= ==================================================
+Port   Direction Description
+====== ========= ==================================================
+vdd    supply    1.62 to 1.98 V
+vss    supply    ground
+clk    in        converter clock, runs the booster while track is low
+track  in        high during the track phase
+vin    in        analog input, 0 to 1.5 V
+vg     out       boosted gate of the eleven input switches
+====== ========= ==================================================
+
+The bit switch has the ports below, in subcircuit order.
+
+====== ========= ==================================================
+Port   Direction Description
+====== ========= ==================================================
+vdd    supply    1.62 to 1.98 V
+vss    supply    ground
+vin    inout     analog input
+vref   inout     1.5 V reference
+vg     in        boosted gate from the gate generator
+track  in        high during the track phase
+bit    in        high puts the bottom plate on vref after tracking
+bot    inout     bottom plate of this bit's capacitors
+====== ========= ==================================================
+
+The sample driver has the ports below, in subcircuit order.
+
+====== ========= ==================================================
+Port   Direction Description
+====== ========= ==================================================
+vdd    supply    1.62 to 1.98 V
+vss    supply    ground
+sample in        high connects top to vcm; its fall is the sampling instant
+top    inout     common top plate
+vcm    inout     0.6 V top-plate common mode
+sgate  out       gate of the top-plate switch
+====== ========= ==================================================
+
+The capacitor DAC has the ports top, b9 to b0, bd and vss. Bit bk carries 2^k
+units and bd carries one dummy unit. Every unit is its own cap_mim_m3_1
+instance of 1 x 1 um with its top plate (c0) on top. The schematic is typed out
+by scripts/cdac_schematic.py and rebuilt by the rule in cdac.mk.
+
+3. Sizes
+========
+
+The main devices and the reason for each size are listed below.
+
+================ ================ ==========================================
+Device           Size (W/L, um)   Reason
+================ ================ ==========================================
+Cboot            MIM 70 x 70      9.8 pF keeps vg - vin above 0.9 vdd with
+                                  about 0.5 pF on vg
+Cpump, Cdivide   MIM 8 x 8, 3 x 3 boost of 0.94 vdd (ff_hot), below a full
+                                  vdd to ease Mcharge gate stress
+Mcharge          2 / 0.15         refills Cboot within one clock half-cycle
+Mpass            2 / 0.15         vg outruns cap_top at turn-on
+Mgate_up         0.5 / 0.5        weak, Mkick overpowers it at turn-on
+Mcascode         48 / 0.5         long L limits DIBL in its off state
+Mpull            24 / 0.15        about 120 ohm with Mcascode at ss_hot
+Cload (vg)       MIM 12 x 12      strike load, about 0.5 pF on vg in all
+Mswitch          8 / 0.15         low on-resistance, gate adds to vg load
+Mref             4 / 0.15         MSB trial settles in a few ns at ss_cold
+Mground          2 / 0.15         matches Mref
+Mlast_n          16 / 0.15        sgate pull-down of about 75 ohm
+Cstrike (sgate)  MIM 14 x 14      strike load, about 0.5 pF on sgate in all
+Mtop             1 / 0.5          L = 0.5 avoids the reverse short-channel
+                                  threshold rise, W = 1 keeps leakage low
+cdac unit        MIM 1 x 1        2.645 fF, 2.71 pF in all
+================ ================ ==========================================
+
+The cdac carries wire estimates to vss of 100 fF on top and 10 fF plus
+0.25 fF per unit on each bottom-plate net, until the array is drawn.
+
+4. Timing
+=========
+
+Both the gate generator and every bit switch delay track through four
+inverters of L = 4 um. In the gate generator, vg rises only once both track and
+its delayed copy are high, and falls as soon as track falls. In the bit switch,
+the reference and ground switches are enabled only once both are low. The
+delay is over 10 ns at ff_hot, several times the vg fall time.
+
+5. Results
+==========
+
+All figures are from the schematics (with junction areas and wire estimates),
+simulated in ngspice with the benches named below. The track bench runs five
+frames from a supply ramp, with vin at 1.5, 0, 0.5, 1.0 and 1.5 V. Its sampling
+error compares the sampled charge, taken from V(top) - vcm and the
+unit-weighted mean of V(bot) - vin just before sample falls, with the ideal
+charge.
+
+The track bench figures at each corner are given below.
+
+============================ ======= ======= ======= =======
+Figure                       tt      ss_cold ss_hot  ff_hot
+============================ ======= ======= ======= =======
+error_lsb (LSB)              0.0006  0.0005  0.0011  0.0029
+startup_cycles (cycles)      1.32    1.33    1.33    1.32
+boost_ratio_min              0.911   0.913   0.911   0.908
+oxide_max_v (V)              2.20    2.41    2.29    2.27
+vds_on_max_v (V)             1.86    1.91    1.81    1.94
+cascode_vds_off_v (V)        1.93    2.00    1.63    1.84
+============================ ======= ======= ======= =======
+
+boost_ratio_min is the smallest (vg - vin) / vdd at the end of a track phase.
+The specification's input-switch row runs the same bench at 1.62 V and
+-40 C at the tt, ss_cold and ff_hot process corners. The two runs that differ
+from the ss_cold column above gave the figures below.
+
+============================ ============== ==============
+Figure                       tt, 1.62 V     ff, 1.62 V
+                             -40 C          -40 C
+============================ ============== ==============
+error_lsb (LSB)              0.0005         0.0005
+startup_cycles (cycles)      1.32           1.32
+boost_ratio_min              0.910          0.906
+oxide_max_v (V)              2.27           2.24
+============================ ============== ==============
+
+The strike_node bench holds track and sample low and injects a double
+exponential (5 ps rise, 100 ps decay) into vg and then into sgate. The peaks
+are given below.
+
+============================ ======= =======
+Figure                       tt      ss_hot
+============================ ======= =======
+vg_peak_v, 250 fC (V)        0.109   0.134
+sgate_peak_v, 250 fC (V)     0.093   0.114
+vg_peak_v, 500 fC (V)        0.225   0.282
+sgate_peak_v, 500 fC (V)     0.193   0.242
+============================ ======= =======
+
+The top-plate switch alone was checked in plain ngspice operating points. Its
+conductance is 117 uS at ss_cold with 0.6 V on its source, and its off-state
+leakage at ff_hot is below 5 pA for a top plate between 0.3 and 1.25 V, which
+is under 0.03 LSB of droop over a 20 us frame.
+
+6. Limits and open points
+=========================
+
+The oxide figure exceeds vdd by 0.3 to 0.8 V, and the conducting Vds figure
+by up to 0.3 V, in transients a few ns long. The largest oxide values are on
+the bit switches, where a bottom plate that floats during a break-before-make
+gap is pushed beyond the rails by the moving top plate and is caught by its
+junctions. These figures do not meet the oxide rule yet. The off-state Vds
+of Mcascode is the one recorded exception to the Vds rule. The strike
+hardening of the inner driver nodes (gate_p, pull_gate, stage3) is by sizing
+only and has no bench of its own.
