@@ -41,11 +41,12 @@ signoff: all
 	signoff run signoff/isard_adc.toml
 
 # ------------------------------------------------------------------------------
-# Sequencer and capacitor array rules
+# Sequencer, capacitor array and flow rules
 # ------------------------------------------------------------------------------
 
 include rtl/rtl.mk
 include cells/cdac/cdac.mk
+include flow/flow.mk
 
 clean:
 	rm -rf build
