@@ -49,6 +49,100 @@ The lvt pair has more than 0.45 V of overdrive at every corner.
 
 Each failure met while designing is listed with its cause and its fix.
 
+2.1 Input network
+-----------------
+
+Boost capacitor overdrawn.
+   A 7.2 pF boost capacitor with a 4 um bootstrap PMOS gave a worst boost ratio of 0.894 of vdd against the 0.9 budget.
+   The capacitor is now 9.8 pF.
+
+Weak bootstrap PMOS stalled vg.
+   A 0.5/1 um pass device, meant to slow the rise of vg, let the capacitor's top plate outrun vg, and vg stopped at 1.8 V with vin at 1.5 V.
+   The pass device is now 2/0.15 um.
+
+Boost gate left high at turn-off.
+   With the capacitor's bottom plate released late, the PMOS gate reached vin + vdd while track was low, and the kick device saw 2.6 V.
+   The bottom plate is now pulled down as track falls, by a NAND of track and the release delay.
+
+Bottom plate dragged below ground at turn-on.
+   Releasing the bottom plate as the kick device fired pulled it to -0.58 V.
+   The bottom plate is now held about 2 ns longer.
+
+Break-before-make gap too short.
+   Delay chains of 1 um inverters gave about 3 ns, so the reference and ground switches closed while vg was still falling, which pulled vin down and the top plate to -0.56 V.
+   The chains now use 4 um long devices.
+
+Pull-down cascode lifted by DIBL.
+   A 0.15 um cascode let its inner node rise above vdd in track, and the lower device saw up to 3.6 V.
+   The cascode is now 0.5 um long.
+
+Strike current stepped over.
+   EXP sources set no time-step breakpoints, so with a 5 ns maximum step a 100 ps strike could fall between two time points.
+   The strike benches now carry a flat PWL source with breakpoints at each strike.
+
+Device stress still above the rule.
+   The track bench reports gate-oxide voltages of 2.2 to 2.4 V and conducting Vds up to 1.94 V in transients a few ns long, on the reference and ground switches of the bit cells and on the input switch while vin sags at track start.
+   Not fixed yet, and listed in ``signoff/pending``.
+
+2.2 Sequencer
+-------------
+
+Output vector wider than 32 bits.
+   The Icarus shim of d_cosim passes at most 32 bits a port, and a 33-bit output made ngspice spin without progress.
+   The wrapper now has two output ports, and the netlist lists all 33 pins in one bracket.
+
+Default d_cosim delay.
+   d_cosim delays its outputs by 1 ns unless told otherwise, which made the logic lag by about 1.4 ns.
+   Every deck sets ``delay=100p`` on the model.
+
+Reset low from time zero.
+   An asynchronous reset held low from time zero gives Icarus no edge, so outputs stayed unknown.
+   The reset test starts rst_n unknown and drives it low at 0.5 ns, as a power-up would.
+
+Inverted clock on one flop.
+   A falling-edge flop with an asynchronous set mapped to a set flop with an inverted clock.
+   It is now a reset flop (``sample_release``) and maps to dfrtn.
+
+First-frame flag without effect.
+   The flag never changed an output, because the code is registered only at cycle 11 of a frame that starts at cycle 0, so the first valid strobe comes exactly 12 cycles after cal_done.
+   The flag was removed, and the Icarus bench still checks that no valid strobe comes before one whole frame (plan review R5).
+
+2.3 Flow
+--------
+
+Reset input without a delay.
+   OpenSTA's ``check_setup`` warned that rst_n had no input delay, and the flow script fails on any such warning.
+   rst_n now has an input delay and a max-delay bound of 5 % of the period, with no hold check.
+
+2.4 Whole converter
+-------------------
+
+Converter bench too slow.
+   The first convert run had not finished after 20 minutes at tt.
+   A 26 us profile showed that the 5 ns print step capped the time step, so nearly every time point was forced, and that the trim array's 548 transistors dominated the device load.
+   The benches now give a 50 ns step, which cut the transient time of the profile by three.
+   The trim array now carries the 2^k units of bit k as one device of 2^k unit widths, which leaves 17 unit devices instead of 513.
+   The kit scales each mismatch draw with the device area, so one device of 2^k units has the spread of 2^k separate units added together.
+
+Wrong decisions from large time steps.
+   With the 50 ns step the first whole-converter runs made wrong decisions on inputs of 2 to 6 mV, though the comparator bench resolves 0.7 mV.
+   The latch leaves its balance point slowly, and large trapezoidal steps hold it there, so the regeneration was misjudged.
+   A three-frame run compared the remedies: Gear integration alone gave the right codes but glitched the latch output, while breakpoints every 0.5 to 2 ns over the first tens of nanoseconds of each low clock phase gave clean decisions and exact codes.
+   The converter benches now use Gear integration with a breakpoint every 2 ns over the first 96 ns of each low phase.
+
+Comparator decisions in the trim array's first cut.
+   One minimum driver carried 128 unit gates, and the rising latch node dragged that gate, so bit 7 counted for less.
+   Bit k now has a driver of 2^k fingers and the fixed units have their own drivers.
+   An always-off dummy unit on lat_p balances the junctions of the fixed unit on lat_n at code 128.
+
+Trim step too large.
+   The first tail device (4/0.35 um) ran the pair in strong inversion, so the step was 3.8 mV at tt.
+   A 0.84/2 um tail brings it to 0.34 mV at tt and 0.45 mV at ff_hot.
+
+Driver leakage at ff_hot.
+   Minimum-length PMOS drivers in the trim array leaked about 26 uA at ff_hot.
+   1 um long PMOS fingers bring the comparator's energy to 5.3 pJ a cycle at ff_hot.
+
 3. Run times
 ============
 

@@ -51,14 +51,16 @@ def devices():
     listing.append(("MDPDUM", DRIVE_P, "dum_off", "vdd", "vdd", "vdd", "unit driver, held low"))
     listing.append(("MDNDUM", DRIVE_N, "dum_off", "vdd", "vss", "vss", "unit driver, held low"))
 
-    # complementary units, source and drain both on the latch node
+    # Complementary units, source and drain both on the latch node. The 2^k
+    # units of bit k are one device of 2^k unit widths: the kit scales the
+    # mismatch draw with the area, so it matches 2^k separate units, and the
+    # simulation carries 17 devices instead of 513.
     for bit in reversed(range(BITS)):
-        for unit in range(2 ** bit):
-            listing.append((f"MP{bit}_{unit}", UNIT, "lat_p", f"t{bit}_on", "lat_p", "vss",
-                            UNIT_REASON))
-        for unit in range(2 ** bit):
-            listing.append((f"MN{bit}_{unit}", UNIT, "lat_n", f"t{bit}_b", "lat_n", "vss",
-                            UNIT_REASON))
+        weight = 2 ** bit
+        group = dict(UNIT, w=round(UNIT["w"] * weight, 2))
+        reason = f"{weight} units as one device"
+        listing.append((f"MP{bit}", group, "lat_p", f"t{bit}_on", "lat_p", "vss", reason))
+        listing.append((f"MN{bit}", group, "lat_n", f"t{bit}_b", "lat_n", "vss", reason))
 
     # fixed units balance code 128
     listing.append(("MFIX", UNIT, "lat_n", "fix_on", "lat_n", "vss",
