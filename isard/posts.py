@@ -9,10 +9,11 @@ from isard import measure
 
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 
-# sampling instant of a frame, counted back from the valid strobe of its code
-SAMPLE_BEFORE_VALID = 10.5
+# sampling instant of a frame, in clock periods before the middle of the
+# valid strobe that carries its code
+SAMPLE_BEFORE_VALID = 11.0
 # the input must hold still from track start to the sampling instant
-FLAT_FROM, FLAT_TO = 11.6, 9.6
+FLAT_FROM, FLAT_TO = 12.2, 10.8
 FLAT_LSB = 0.05
 
 

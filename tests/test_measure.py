@@ -252,3 +252,16 @@ def test_posts_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert posts.main(["posts", "convert"]) == 1
     assert posts.main(["posts", "nonsense"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# ngspice log screening
+# ------------------------------------------------------------------------------
+
+def test_failure_pattern():
+    from isard import benchdeck
+    assert benchdeck.FAILURE.search("Error: no such vector v(x)\n")
+    assert benchdeck.FAILURE.search("doAnalyses: TRAN:  Timestep too small\n")
+    assert not benchdeck.FAILURE.search("Error: time reversal (1e-4->0.9e-4) in Icarus Shim VPI!\n")
+    assert len(benchdeck.REVERSAL.findall("Error: time reversal (1->0.9) in Icarus Shim VPI!\n" * 2)) == 2
+    assert not benchdeck.FAILURE.search("ngspice 3 -> tran 50n 1e-4\nNo. of Data Rows : 10\n")

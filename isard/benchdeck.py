@@ -1,0 +1,65 @@
+# ==============================================================================
+# benchdeck.py   deck writing and ngspice runs of the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+
+from isard import measure
+
+NGSPICE_MINUTES = 25
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError("bench environment lacks " + ", ".join(missing))
+    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+
+
+def preamble(title, env, root, fixture="converter_timing.spice"):
+    """Title, models, cells, sequencer and the bench supplies."""
+    return "\n".join([
+        f"* {title}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {root}/netlist/isard_sequencer.spice",
+        sequencer_model(root),
+        f".include {root}/netlist/isard_adc.spice",
+        f".include {root}/benches/{fixture}",
+        "",
+    ])
+
+
+def sequencer_model(root):
+    return (f'.model isard_sequencer_vvp d_cosim simulation="ivlng" '
+            f'sim_args=["{root}/build/rtl/isard_sequencer.vvp"] delay=100p')
+
+
+def run(deck_text, folder, name):
+    """Runs one deck in its folder and returns the log; any ngspice error fails."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired as error:
+        raise measure.MeasureError(f"{name}: ngspice timed out") from error
+    text = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(text)
+    if result.returncode != 0 or FAILURE.search(text):
+        raise measure.MeasureError(f"{name}: ngspice failed, see {log}")
+    return text
+
+
+# The Icarus shim of d_cosim reports "Error: time reversal" when ngspice rejects
+# a time point that the logic has already passed; the logic then takes the
+# input at the later time, so the message is counted, not treated as a failure.
+FAILURE = re.compile(r"^\s*(error(?!: time reversal .* in Icarus Shim)|fatal)|timestep too small"
+                     r"|simulation\(s\) aborted|not available or has zero length", re.IGNORECASE | re.MULTILINE)
+REVERSAL = re.compile(r"^Error: time reversal .* in Icarus Shim", re.MULTILINE)
