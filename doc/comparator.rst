@@ -31,7 +31,10 @@ nfet_01v8 with drain and source on the node and its gate driven by the trim
 bit, so a unit adds its channel capacitance when its gate is high. Bit k puts
 2^k units on lat_p when set and 2^k units on lat_n when clear. One unit that is
 always on sits on lat_n and one that is always off sits on lat_p, so code 128
-is exactly balanced and each node carries the same load at every code.
+is exactly balanced and each node carries the same load at every code. The
+2^k units of bit k are one device of 2^k unit widths in the schematic. The kit
+scales each mismatch draw with the device area, so that device has the spread
+of 2^k separate units.
 
 lat_p is the drain of the inn device. Capacitance added there slows the side
 that signals out = 1, so raising the trim code raises the input level at which

@@ -130,7 +130,7 @@ Wrong decisions from large time steps.
    A three-frame run compared the remedies: Gear integration alone gave the right codes but glitched the latch output, while breakpoints every 0.5 to 2 ns over the first tens of nanoseconds of each low clock phase gave clean decisions and exact codes.
    The converter benches now use Gear integration with a breakpoint every 2 ns over the first 96 ns of each low phase.
 
-Comparator decisions in the trim array's first cut.
+Driver kick in the trim array.
    One minimum driver carried 128 unit gates, and the rising latch node dragged that gate, so bit 7 counted for less.
    Bit k now has a driver of 2^k fingers and the fixed units have their own drivers.
    An always-off dummy unit on lat_p balances the junctions of the fixed unit on lat_n at code 128.

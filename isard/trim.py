@@ -10,17 +10,17 @@ from isard import benchdeck, measure
 PERIOD = 1 / 600e3
 CLOCK_START = 6e-6
 RESET_RELEASE = CLOCK_START + 3.3 * PERIOD
-# calibration ends 53 edges after reset release; 64 is the limit
-STAIRCASE_EDGE = 4 + 66
+# calibration ends on edge 54 at the latest legal count of 64 cycles after the
+# reset release at edge 3.3; the staircase starts after that
+STAIRCASE_EDGE = 4 + 64
 EDGE_MARGIN = 14
 TRIM_BITS = 8
 
 # (start mV, step mV, decisions) of each search pass
-COARSE_TRIMMED = (-24.0, 1.0, 48)
+COARSE_TRIMMED = (-12.0, 1.0, 24)
+FINE_TRIMMED = (-0.6, 0.05, 24)
 COARSE_FIXED = (-60.0, 2.5, 48)
 COARSE_END = (-150.0, 6.25, 48)
-FINE = (-1.2, 0.05, 48)
-FINE_FIXED = (-2.0, 0.1, 40)
 
 # trim code from the sequencer, or the fixed code through the bench
 SEQUENCER = 1
@@ -29,15 +29,15 @@ FIXED = 1e13
 
 def deck(env, root, start, step, select, code, stop, path):
     """Comparator, trim array, sample driver and sequencer on a 2.7 pF top plate."""
-    edges = STAIRCASE_EDGE + int(1.2 * max(COARSE_TRIMMED[2], COARSE_FIXED[2], COARSE_END[2], FINE[2])) + EDGE_MARGIN
+    edges = STAIRCASE_EDGE + int(1.2 * max(COARSE_TRIMMED[2], COARSE_FIXED[2], COARSE_END[2])) + EDGE_MARGIN
     points = ["0 0", "{ramp} {vcm}"]
     for edge in range(STAIRCASE_EDGE, edges):
         # levels move 100 ns after a rising edge, clear of the logic's events
         when = CLOCK_START + edge * PERIOD + 100e-9
-        step = edge - STAIRCASE_EDGE
-        level = "{vcm}" if step == 0 else f"{{vcm + 1m*(start + {step - 1}*step)}}"
+        index = edge - STAIRCASE_EDGE
+        level = "{vcm}" if index == 0 else f"{{vcm + 1m*(start + {index - 1}*step)}}"
         points.append(f"{when:.6e} {level}")
-        points.append(f"{when + 2e-9:.6e} {{vcm + 1m*(start + {step}*step)}}")
+        points.append(f"{when + 2e-9:.6e} {{vcm + 1m*(start + {index}*step)}}")
     staircase = "\n+ ".join(" ".join(points[index:index + 4]) for index in range(0, len(points), 4))
     trim_select = []
     for bit in range(TRIM_BITS - 1, -1, -1):
@@ -128,30 +128,42 @@ def search(env, root, label, passes, select, code=128):
     return offset, reversals
 
 
-def main():
+def offsets(env, root):
+    """Offset after the trim and at code 128, for one mismatch sample."""
+    trimmed, reversals = search(env, root, "trimmed", [COARSE_TRIMMED, FINE_TRIMMED], SEQUENCER)
+    untrimmed, more = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    print(f"offset_signed_mv = {trimmed:.4f}")
+    print(f"offset_mv = {abs(trimmed):.4f}")
+    print(f"offset_untrimmed_signed_mv = {untrimmed:.3f}")
+    print(f"offset_untrimmed_mv = {abs(untrimmed):.3f}")
+    print(f"cosim_reversals = {reversals + more}")
+
+
+def span(env, root):
+    """Trim range at both end codes and the mean step, at the corner."""
+    centre, reversals = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    low_end, more = search(env, root, "code0", [COARSE_END], FIXED, 0)
+    reversals += more
+    high_end, more = search(env, root, "code255", [COARSE_END], FIXED, 255)
+    print(f"span_low_mv = {low_end - centre:.3f}")
+    print(f"span_high_mv = {high_end - centre:.3f}")
+    print(f"span_mv = {min(abs(low_end - centre), abs(high_end - centre)):.3f}")
+    print(f"step_mv = {abs(high_end - low_end) / 255:.4f}")
+    print(f"cosim_reversals = {reversals + more}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("offset", "span"):
+        print("usage: python3 -m isard.trim offset|span", file=sys.stderr)
+        return 2
     try:
         env = benchdeck.environment()
-        root = os.getcwd()
-        trimmed, reversals = search(env, root, "trimmed", [COARSE_TRIMMED, FINE], SEQUENCER)
-        untrimmed, more = search(env, root, "code128", [COARSE_FIXED, FINE_FIXED], FIXED, 128)
-        reversals += more
-        low_end, more = search(env, root, "code0", [COARSE_END], FIXED, 0)
-        reversals += more
-        high_end, more = search(env, root, "code255", [COARSE_END], FIXED, 255)
-        reversals += more
+        {"offset": offsets, "span": span}[argv[1]](env, os.getcwd())
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"offset_signed_mv = {trimmed:.4f}")
-    print(f"offset_mv = {abs(trimmed):.4f}")
-    print(f"offset_untrimmed_signed_mv = {untrimmed:.4f}")
-    print(f"offset_untrimmed_mv = {abs(untrimmed):.4f}")
-    print(f"span_low_mv = {low_end - untrimmed:.3f}")
-    print(f"span_high_mv = {high_end - untrimmed:.3f}")
-    print(f"step_mv = {abs(high_end - low_end) / 255:.4f}")
-    print(f"cosim_reversals = {reversals}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

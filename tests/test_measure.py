@@ -265,3 +265,37 @@ def test_failure_pattern():
     assert not benchdeck.FAILURE.search("Error: time reversal (1e-4->0.9e-4) in Icarus Shim VPI!\n")
     assert len(benchdeck.REVERSAL.findall("Error: time reversal (1->0.9) in Icarus Shim VPI!\n" * 2)) == 2
     assert not benchdeck.FAILURE.search("ngspice 3 -> tran 50n 1e-4\nNo. of Data Rows : 10\n")
+
+
+# ------------------------------------------------------------------------------
+# Trim bench
+# ------------------------------------------------------------------------------
+
+def test_trim_deck_carries_its_parameters():
+    from isard import trim
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    text = trim.deck(env, "/root", -24.0, 0.5, trim.FIXED, 5, 1e-4, "out.txt")
+    assert ".param start=-24 step=0.5 select=1e+13" in text
+    assert "fixed2=1" in text and "fixed0=1" in text and "fixed1=0" in text and "fixed7=0" in text
+    assert "{vcm + 1m*(start + 3*step)}" in text
+
+
+def test_trim_decisions_known_offset():
+    from isard import trim
+    step = trim.PERIOD / 400
+    edges = trim.STAIRCASE_EDGE + 40
+    time = [index * step for index in range(int((trim.CLOCK_START + edges * trim.PERIOD) / step))]
+    clock = square(time, trim.PERIOD, delay=trim.CLOCK_START)
+    vcm = [0.6] * len(time)
+    reference, comp_en, comp = [], [], []
+    offset_mv = 3.2
+    for when in time:
+        edge = int((when - trim.CLOCK_START) / trim.PERIOD)
+        level = -10.0 + max(0, edge - trim.STAIRCASE_EDGE) * 0.5
+        reference.append(0.6 + 1e-3 * level)
+        comp_en.append(VDD)
+        comp.append(VDD if level < offset_mv else 0.0)
+    waves = {"clk": clock, "comp_en": comp_en, "comp": comp, "reference": reference, "vcm": vcm}
+    found = trim.decisions(time, waves, VDD / 2)
+    offset = measure.staircase_offset([level for level, _ in found], [decided for _, decided in found])
+    assert offset == pytest.approx(3.25, abs=0.01)
