@@ -42,7 +42,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
    * - R5
      - The first frame after calibration registered an unconverted code and pulsed valid.
      - medium
-     - A first-frame flag holds valid low until a whole frame has converted.
+     - valid is raised only when the code register loads at cycle 11 of a frame that started at cycle 0, so no code comes before a whole frame has converted. A separate flag register changed no output and was left out.
      - Icarus sequencer test (no valid before one whole frame after cal_done). ``convert`` checks the first code.
    * - R6
      - With vin at 1.5 V in track, vg reaches about 3 to 3.5 V and the cascode of the pull-down sees up to 2.3 V drain to source.

@@ -22,6 +22,9 @@ FINE_TRIMMED = (-0.6, 0.05, 24)
 COARSE_FIXED = (-60.0, 2.5, 48)
 COARSE_END = (-150.0, 6.25, 48)
 
+TRIM_NODES = " ".join(f"v(t{bit})" for bit in range(TRIM_BITS - 1, -1, -1))
+WAVES = ["clk", "comp_en", "comp", "reference", "vcm", "cal_done"] + [f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
+
 # trim code from the sequencer, or the fixed code through the bench
 SEQUENCER = 1
 FIXED = 1e13
@@ -73,11 +76,11 @@ def deck(env, root, start, step, select, code, stop, path):
         "* trim code from the sequencer, or a fixed code through the bench",
         *trim_select,
         "",
-        ".save v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done)",
+        ".save v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done) " + TRIM_NODES,
         ".control",
         "set num_threads=1",
         f"tran 50n {stop:.6e}",
-        f"wrdata {path} v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done)",
+        f"wrdata {path} v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done) " + TRIM_NODES,
         ".endc",
         ".end",
         "",
@@ -116,7 +119,7 @@ def search(env, root, label, passes, select, code=128):
         path = os.path.join(env["dir"], f"{name}.txt")
         log = benchdeck.run(deck(env, root, centre + start, step, select, code, stop, path), env["dir"], name)
         reversals += len(benchdeck.REVERSAL.findall(log))
-        time, waves = measure.read_wrdata(path, ["clk", "comp_en", "comp", "reference", "vcm", "cal_done"])
+        time, waves = measure.read_wrdata(path, WAVES)
         done = measure.crossings(time, waves["cal_done"], threshold, rising=True)
         if not done or done[0] > CLOCK_START + STAIRCASE_EDGE * PERIOD:
             raise measure.MeasureError(f"{label}: calibration not done before the staircase")
@@ -125,13 +128,17 @@ def search(env, root, label, passes, select, code=128):
             raise measure.MeasureError(f"{label}: {len(found)} decisions, expected {count}")
         offset = measure.staircase_offset([level for level, _ in found], [decided for _, decided in found])
         centre = offset
-    return offset, reversals
+        staircase_start = CLOCK_START + STAIRCASE_EDGE * PERIOD
+        code = sum(1 << bit for bit in range(TRIM_BITS)
+                   if measure.value_at(time, waves[f"t{bit}"], staircase_start) > threshold)
+    return offset, reversals, code
 
 
 def offsets(env, root):
     """Offset after the trim and at code 128, for one mismatch sample."""
-    trimmed, reversals = search(env, root, "trimmed", [COARSE_TRIMMED, FINE_TRIMMED], SEQUENCER)
-    untrimmed, more = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    trimmed, reversals, code = search(env, root, "trimmed", [COARSE_TRIMMED, FINE_TRIMMED], SEQUENCER)
+    untrimmed, more, _ = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    print(f"trim_code = {code}")
     print(f"offset_signed_mv = {trimmed:.4f}")
     print(f"offset_mv = {abs(trimmed):.4f}")
     print(f"offset_untrimmed_signed_mv = {untrimmed:.3f}")
@@ -141,10 +148,10 @@ def offsets(env, root):
 
 def span(env, root):
     """Trim range at both end codes and the mean step, at the corner."""
-    centre, reversals = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
-    low_end, more = search(env, root, "code0", [COARSE_END], FIXED, 0)
+    centre, reversals, _ = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    low_end, more, _ = search(env, root, "code0", [COARSE_END], FIXED, 0)
     reversals += more
-    high_end, more = search(env, root, "code255", [COARSE_END], FIXED, 255)
+    high_end, more, _ = search(env, root, "code255", [COARSE_END], FIXED, 255)
     print(f"span_low_mv = {low_end - centre:.3f}")
     print(f"span_high_mv = {high_end - centre:.3f}")
     print(f"span_mv = {min(abs(low_end - centre), abs(high_end - centre)):.3f}")
