@@ -70,10 +70,75 @@ cal_done rises on the 51st rising clock edge after reset release, and the first 
 4. Results
 ==========
 
-The table below gives the figures of the locked rows.
-Every figure comes from a schematic simulation (no layout is drawn yet) at the typical corner unless a corner is named, and names the bench run that made it.
+The table below gives the locked rows with their figures from ``signoff sim signoff/isard_adc.toml BENCH`` on the schematics (no layout is drawn yet), with the corner of the run.
+Rows not met or not built yet are listed in ``signoff/pending``.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run (schematic)
+   * - dc_error_typical, dc_error
+     - at most 3 LSB
+     - 0 LSB at tt, ss_cold, ss_hot and ff_hot
+     - convert
+   * - calibration_cycles
+     - at most 64 cycles
+     - 51 cycles at every corner
+     - convert
+   * - strike_250fc
+     - at least 14 of 16 codes
+     - 16 at tt and at ss_hot
+     - strike, qstrike 250 fC
+   * - strike_500fc (stretch)
+     - at least 14 of 16 codes
+     - 16 at tt
+     - strike, qstrike 500 fC
+   * - power
+     - under 12 uW
+     - 3.31 uW (1.80 analog, 1.51 sequencer)
+     - power, tt
+   * - offset_trimmed
+     - at most 2 mV
+     - 0.225 mV in each of 3 samples
+     - trim, ff_hot, 3 mismatch samples
+   * - offset_untrimmed (reported)
+     - none
+     - 3.75 to 16.25 mV
+     - trim, ff_hot, 3 mismatch samples
+   * - input_switch_on
+     - at most 0.5 LSB
+     - 0.0005 LSB
+     - track, tt at 1.62 V and -40 C
+   * - gate_startup
+     - at most 12 cycles
+     - 1.32 cycles
+     - track, tt
+   * - trim_step (own row)
+     - at most 1 mV
+     - 0.49 mV at ff_hot
+     - trim_span
+   * - trim_range (own row)
+     - at least 25 mV
+     - 30.6 mV at ss_cold
+     - trim_span
+   * - logic_bench, logic_reset
+     - 0
+     - 0 failures, 0 unknown outputs
+     - logic
+   * - flow_violations, setup and hold slack
+     - 0, at least 0 ns
+     - 0 violations, 80.458 ns setup, 0.122 ns hold
+     - flow
+   * - sndr, model_agreement
+     - 55 dB, 1 LSB
+     - not built
+     - model
+
+
+The full CI run prints every row at all its corners and samples.
 
 5. Open items
 =============

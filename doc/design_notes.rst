@@ -143,7 +143,36 @@ Driver leakage at ff_hot.
    Minimum-length PMOS drivers in the trim array leaked about 26 uA at ff_hot.
    1 um long PMOS fingers bring the comparator's energy to 5.3 pJ a cycle at ff_hot.
 
+Trim bench repeated its logic state.
+   The first trim bench reran each search pass in one ngspice session with ``alterparam`` and ``reset``.
+   The co-simulated sequencer is not reset with the analog circuit, so from the second pass on it never calibrated again.
+   Each pass is now a fresh ngspice run of a netlist that differs only in parameter values, so the seed draws the same mismatch sample in every pass.
+
+2.5 Open observations
+---------------------
+
+Trimmed offset does not spread within one step.
+   In three mismatch samples at ff_hot (``signoff sim ... trim --corner ff_hot --samples 3``, schematic) the stored trim code spread from 94 to 119, the offset at code 128 from 3.75 to 16.25 mV, and the offset after trim read 0.225 mV in all three.
+   A residual set by the trim step alone would spread over one 0.49 mV step.
+   The staircase takes ten decisions from each sample of the top plate, so a history effect of the comparator on the floating top plate may set the reading rather than the step.
+   This has not been explained yet and stands in ``signoff/pending``.
+
 3. Run times
 ============
 
-CPU time of each bench and the wall time of CI are recorded here once measured.
+CPU time of one run of each bench, measured with ``signoff sim`` on the schematic at tt unless a corner is named, is given below.
+
+============== ================= ================================================
+Bench          CPU time (min)    Run
+============== ================= ================================================
+convert        6.6               tt, one run of eight conversions
+strike         11.6              tt, 250 fC, seventeen frames
+power          6.4               tt, with OpenSTA for the sequencer
+trim           1.6               ff_hot, one mismatch sample (three ngspice runs)
+trim_span      1.8               ss_cold
+track          1.4               tt at 1.62 V and -40 C
+flow           2                 OpenROAD flow and two timing sessions
+logic          under 1           Icarus benches
+============== ================= ================================================
+
+The CI wall time is recorded below once CI has run.
