@@ -48,5 +48,12 @@ include rtl/rtl.mk
 include cells/cdac/cdac.mk
 include flow/flow.mk
 
+# generated schematics
+cells/comparator/comparator.sch: cells/comparator/comparator.py scripts/xschem_writer.py
+	$(PYTHON) cells/comparator/comparator.py
+
+cells/trim_array/trim_array.sch: cells/trim_array/trim_array.py scripts/xschem_writer.py
+	$(PYTHON) cells/trim_array/trim_array.py
+
 clean:
 	rm -rf build
