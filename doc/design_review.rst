@@ -5,8 +5,7 @@ isard-telemetry converter: plan review record
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below is a case worked through the plan that failed.
+Each finding below is a case that was worked through the plan before design work, with only the requirements and the plan at hand, and that failed.
 The table gives the case, its severity, the fix now in the plan, and the test or run that covers it.
 Where no test covers a finding yet, the reason is given and the item stands in ``signoff/pending``.
 
