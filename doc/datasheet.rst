@@ -70,7 +70,7 @@ cal_done rises on the 51st rising clock edge after reset release, and the first 
 4. Results
 ==========
 
-The table below gives the locked rows with their figures from ``signoff sim signoff/isard_adc.toml BENCH`` on the schematics (no layout is drawn yet), with the corner of the run.
+The table below gives the rows with their figures from one whole ``signoff run signoff/isard_adc.toml`` on the schematics (no layout is drawn yet), which ended SIGNOFF OPEN with only the model rows open.
 Rows not met or not built yet are listed in ``signoff/pending``.
 
 .. list-table::
@@ -94,7 +94,7 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - strike, qstrike 250 fC
    * - strike_500fc (stretch)
      - at least 14 of 16 codes
-     - 16 at tt
+     - 16 at tt and at ss_hot
      - strike, qstrike 500 fC
    * - power
      - under 12 uW
@@ -102,28 +102,28 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - power, tt
    * - offset_trimmed
      - at most 2 mV
-     - 0.225 mV in each of 3 samples
-     - trim, ff_hot, 3 mismatch samples
+     - 0.425 mV worst of 64 samples (0.275 at tt)
+     - trim, 16 mismatch samples at each corner
    * - offset_untrimmed (reported)
      - none
-     - 3.75 to 16.25 mV
-     - trim, ff_hot, 3 mismatch samples
+     - 1.25 to 18.75 mV, sigma 7.8 to 9.5 mV
+     - trim, 16 mismatch samples at each corner
    * - input_switch_on
      - at most 0.5 LSB
-     - 0.0005 LSB
-     - track, tt at 1.62 V and -40 C
+     - 0.0005 LSB worst, at ss_cold
+     - track at 1.62 V and -40 C, tt, ss_cold and ff_hot
    * - gate_startup
      - at most 12 cycles
-     - 1.32 cycles
-     - track, tt
+     - 1.33 cycles worst, at ss_hot
+     - track, every corner
    * - trim_step (own row)
      - at most 1 mV
-     - 0.49 mV at ff_hot
-     - trim_span
+     - 0.49 mV worst, at ff_hot
+     - trim_span, every corner
    * - trim_range (own row)
      - at least 25 mV
-     - 30.6 mV at ss_cold
-     - trim_span
+     - 30.6 mV worst, at ss_cold
+     - trim_span, every corner
    * - logic_bench, logic_reset
      - 0
      - 0 failures, 0 unknown outputs
@@ -136,9 +136,6 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - 55 dB, 1 LSB
      - not built
      - model
-
-
-The full CI run prints every row at all its corners and samples.
 
 5. Open items
 =============

@@ -148,14 +148,14 @@ Trim bench repeated its logic state.
    The co-simulated sequencer is not reset with the analog circuit, so from the second pass on it never calibrated again.
    Each pass is now a fresh ngspice run of a netlist that differs only in parameter values, so the seed draws the same mismatch sample in every pass.
 
-2.5 Open observations
----------------------
+2.5 Budgets missed
+------------------
 
-Trimmed offset does not spread within one step.
-   In three mismatch samples at ff_hot (``signoff sim ... trim --corner ff_hot --samples 3``, schematic) the stored trim code spread from 94 to 119, the offset at code 128 from 3.75 to 16.25 mV, and the offset after trim read 0.225 mV in all three.
-   A residual set by the trim step alone would spread over one 0.49 mV step.
-   The staircase takes ten decisions from each sample of the top plate, so a history effect of the comparator on the floating top plate may set the reading rather than the step.
-   This has not been explained yet and stands in ``signoff/pending``.
+Untrimmed comparator offset.
+   Over 16 mismatch samples a corner (``signoff run``, trim bench, schematic) the offset at code 128 has a standard deviation of 7.9 mV at tt, 7.8 mV at ss_cold, 8.7 mV at ss_hot and 9.5 mV at ff_hot, against the 6 mV budget of the plan.
+   The offset at code 128 is read from a 2.5 mV staircase, so each value is known to 1.25 mV.
+   The trim still covers it, because its range is 30.6 mV at ss_cold, and the offset after trim lies between 0.025 and 0.425 mV in all 64 samples.
+   The miss stands in ``signoff/pending``.
 
 3. Run times
 ============
