@@ -22,7 +22,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - At ss_cold with vcm at 0.75 V a pfet_01v8 input pair sits below threshold, so fine decisions take microseconds and the SR latch keeps a stale bit.
      - high
      - pfet_01v8_lvt input pair and vcm at 0.6 V. The decision-time budget holds at ss_cold and ss_hot.
-     - ``comparator`` bench (``decision_ns`` for 0.5 LSB) at ss_cold and ss_hot. ``convert`` and ``trim`` at ss_cold.
+     - ``comparator`` bench (``decision_ns`` for 0.5 LSB: 55 ns at ss_cold, 49 ns at ss_hot, schematic), run with ``signoff sim`` outside CI and recorded in the comparator datasheet. ``convert`` and ``trim`` at ss_cold in CI.
    * - R2
      - At ss_cold the plain top-plate NMOS cannot return the top plate to vcm after a 1.5 V input step within the track phase, and its conductance during tracking gives HD2 near -50 dBc.
      - high
@@ -32,7 +32,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - Six complementary trim bits cannot give both a 1 mV step at ff_hot and a 25 mV range at ss_cold, and code 32 left half a step of imbalance.
      - high
      - Eight complementary bits and one fixed unit on lat_n, so code 128 is balanced. Majority of three, 51 cycles.
-     - ``trim`` bench prints step and span at every corner. ``calibration_cycles`` row.
+     - ``trim_span`` bench with the project's rows ``trim_step`` and ``trim_range`` at every corner. ``calibration_cycles`` row.
    * - R4
      - The boost capacitor was charged only by track, which is low through reset and calibration, so the first conversion reads near zero.
      - high
@@ -47,7 +47,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - With vin at 1.5 V in track, vg reaches about 3 to 3.5 V and the cascode of the pull-down sees up to 2.3 V drain to source.
      - medium
      - The rule is gate oxide at most vdd and conducting Vds at most vdd. The cascode off-state Vds is the one recorded exception.
-     - ``track`` prints the largest oxide voltage, conducting Vds and the cascode's off-state Vds.
+     - ``track`` prints the largest oxide voltage, conducting Vds and the cascode's off-state Vds. The figures still exceed the rule in short transients, which stands in ``signoff/pending``.
    * - R7
      - SNDR terms were not referred to the input through the top-plate attenuation, and were taken at the wrong corner.
      - medium
