@@ -6,7 +6,7 @@ isard-telemetry converter: design notes
 ==========================
 
 The plan sets vcm at 0.6 V and needs at least 0.15 V of overdrive for the top-plate switch and the comparator pair at ss_cold.
-Bench ``headroom`` (plain ngspice operating point, schematic devices, ``signoff sim`` at each corner) gives the figures below.
+Bench ``headroom`` (a plain ngspice operating point of single devices, run with ``signoff sim`` at each corner from a configuration that holds only this bench) gives the figures below.
 Overdrive is the gate drive less the model's threshold at that bias.
 The top-plate switch has its source at vcm and its gate at vdd, the pair has its gate at vcm and its source at vdd, and the reference switch has its source at vref and its gate at 0 V.
 
