@@ -27,19 +27,7 @@ module tb_isard_sequencer;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
-  isard_sequencer dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .comp     (comp),
-      .sample   (sample),
-      .track    (track),
-      .comp_en  (comp_en),
-      .dac_bits (dac_bits),
-      .trim     (trim),
-      .code     (code),
-      .valid    (valid),
-      .cal_done (cal_done)
-  );
+  isard_sequencer dut (.*);
 
   int passed = 0;
   int failed = 0;

@@ -23,19 +23,7 @@ module tb_isard_sequencer_power;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
-  isard_sequencer dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .comp     (comp),
-      .sample   (sample),
-      .track    (track),
-      .comp_en  (comp_en),
-      .dac_bits (dac_bits),
-      .trim     (trim),
-      .code     (code),
-      .valid    (valid),
-      .cal_done (cal_done)
-  );
+  isard_sequencer dut (.*);
 
   // ----------------------------------------------------------------------------
   // Comparator stand-in

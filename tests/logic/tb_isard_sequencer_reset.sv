@@ -23,19 +23,7 @@ module tb_isard_sequencer_reset;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
-  isard_sequencer dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .comp     (comp),
-      .sample   (sample),
-      .track    (track),
-      .comp_en  (comp_en),
-      .dac_bits (dac_bits),
-      .trim     (trim),
-      .code     (code),
-      .valid    (valid),
-      .cal_done (cal_done)
-  );
+  isard_sequencer dut (.*);
 
   wire [32:0] outputs = {sample, track, comp_en, dac_bits, trim, code, valid, cal_done};
   wire [32:0] reset_state = {3'b000, 10'b10_0000_0000, 8'd128, 10'd0, 2'b00};
