@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 
 LSB_DIVISOR = 1024
 BITS = 10
@@ -11,6 +12,20 @@ BITS = 10
 
 class MeasureError(Exception):
     pass
+
+
+def run_command(argv, module, commands):
+    """Run the one command that argv names: 0 when it prints its figures,
+    1 on a measurement error, 2 on a wrong call."""
+    if len(argv) != 2 or argv[1] not in commands:
+        print(f"usage: python3 -m {module} {'|'.join(commands)}", file=sys.stderr)
+        return 2
+    try:
+        commands[argv[1]]()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # ------------------------------------------------------------------------------

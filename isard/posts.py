@@ -86,16 +86,10 @@ def strike(folder, vdd, vref, struck_count=16):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("convert", "strike"):
-        print("usage: python3 -m isard.posts convert|strike", file=sys.stderr)
-        return 2
-    try:
-        folder, vdd, vref = environment()
-        {"convert": convert, "strike": strike}[argv[1]](folder, vdd, vref)
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(argv, "isard.posts", {
+        "convert": lambda: convert(*environment()),
+        "strike": lambda: strike(*environment()),
+    })
 
 
 if __name__ == "__main__":

@@ -160,16 +160,10 @@ def span(env, root):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("offset", "span"):
-        print("usage: python3 -m isard.trim offset|span", file=sys.stderr)
-        return 2
-    try:
-        env = benchdeck.environment()
-        {"offset": offsets, "span": span}[argv[1]](env, os.getcwd())
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(argv, "isard.trim", {
+        "offset": lambda: offsets(benchdeck.environment(), os.getcwd()),
+        "span": lambda: span(benchdeck.environment(), os.getcwd()),
+    })
 
 
 if __name__ == "__main__":

@@ -25,9 +25,11 @@ build/rtl/isard_sequencer.vvp: rtl/isard_sequencer_cosim.sv $(RTL_SOURCES)
 # Each bench closes with "N passed, M failed". A bench that stops before that
 # line counts as one failure.
 
-build/rtl/tests/%.vvp: tests/logic/%.sv $(RTL_SOURCES)
+LOGIC_HARNESS := tests/logic/sequencer_harness.svh
+
+build/rtl/tests/%.vvp: tests/logic/%.sv $(LOGIC_HARNESS) $(RTL_SOURCES)
 	@mkdir -p build/rtl/tests
-	$(IVERILOG) -g2012 -s $* -o $@ $^
+	$(IVERILOG) -g2012 -I tests/logic -s $* -o $@ $< $(RTL_SOURCES)
 
 logic-test: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
 	@total=0; \

@@ -61,7 +61,7 @@ write_verilog -noattr -noexpr {NETLIST}
 def simulate():
     program = BUILD / "power.vvp"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "tb_isard_sequencer_power",
-         "-o", str(program), str(BENCH), str(NETLIST)] + [str(path) for path in CELL_MODELS],
+         "-I", str(BENCH.parent), "-o", str(program), str(BENCH), str(NETLIST)] + [str(path) for path in CELL_MODELS],
         BUILD / "power_compile.log")
     run(["vvp", "-n", str(program)], BUILD / "power_sim.log")
     if not VCD.is_file() or VCD.stat().st_size == 0:

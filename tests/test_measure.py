@@ -254,6 +254,17 @@ def test_posts_missing_environment_fails(monkeypatch):
     assert posts.main(["posts", "nonsense"]) == 2
 
 
+def test_run_command_exit_codes(capsys):
+    def fails():
+        raise measure.MeasureError("no waveform")
+    commands = {"good": lambda: print("figure = 1"), "bad": fails}
+    assert measure.run_command(["m", "good"], "m", commands) == 0
+    assert measure.run_command(["m", "bad"], "m", commands) == 1
+    assert measure.run_command(["m"], "m", commands) == 2
+    assert measure.run_command(["m", "good", "extra"], "m", commands) == 2
+    assert "error: no waveform" in capsys.readouterr().err
+
+
 # ------------------------------------------------------------------------------
 # ngspice log screening
 # ------------------------------------------------------------------------------

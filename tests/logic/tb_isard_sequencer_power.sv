@@ -12,18 +12,8 @@ module tb_isard_sequencer_power;
   logic       clk   = 1'b0;
   logic       rst_n = 1'bx;
   logic       comp  = 1'b0;
-  logic       sample;
-  logic       track;
-  logic       comp_en;
-  logic [9:0] dac_bits;
-  logic [7:0] trim;
-  logic [9:0] code;
-  logic       valid;
-  logic       cal_done;
 
-  always #(PERIOD / 2.0) clk = ~clk;
-
-  isard_sequencer dut (.*);
+  `include "sequencer_harness.svh"
 
   // ----------------------------------------------------------------------------
   // Comparator stand-in

@@ -12,18 +12,8 @@ module tb_isard_sequencer_reset;
   logic       clk   = 1'b0;
   logic       rst_n = 1'bx;
   logic       comp  = 1'bx;
-  logic       sample;
-  logic       track;
-  logic       comp_en;
-  logic [9:0] dac_bits;
-  logic [7:0] trim;
-  logic [9:0] code;
-  logic       valid;
-  logic       cal_done;
 
-  always #(PERIOD / 2.0) clk = ~clk;
-
-  isard_sequencer dut (.*);
+  `include "sequencer_harness.svh"
 
   wire [32:0] outputs = {sample, track, comp_en, dac_bits, trim, code, valid, cal_done};
   wire [32:0] reset_state = {3'b000, 10'b10_0000_0000, 8'd128, 10'd0, 2'b00};
