@@ -175,5 +175,5 @@ flow           2                 OpenROAD flow and two timing sessions
 logic          under 1           Icarus benches
 ============== ================= ================================================
 
-One whole run of ``.ci/run`` on a clean clone, with an empty home folder and the 8 cores of this machine, took 27 minutes of wall time and 207 CPU minutes.
-Its ``signoff run`` ended SIGNOFF OPEN, with the two model rows as the only failing items.
+One whole run of ``.ci/run`` on a clean clone, with an empty home folder and the 8 cores of this machine, took 27 minutes of wall time and 207 CPU minutes; a later run of the same benches, after a clean-up of the measurement scripts and logic benches only, took 24 minutes and 178 CPU minutes.
+Both ``signoff run`` results ended SIGNOFF OPEN, with the two model rows as the only failing items.
