@@ -10,6 +10,10 @@ from isard import measure
 
 NGSPICE_MINUTES = 25
 
+# clock of benches/converter_timing.spice, which every preamble includes
+PERIOD = 1 / 600e3
+CLOCK_START = 6e-6
+
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM")

@@ -8,9 +8,9 @@ import sys
 
 from isard import benchdeck, measure
 
-PERIOD = 1 / 600e3
+PERIOD = benchdeck.PERIOD
 FRAME = 12 * PERIOD
-CLOCK_START = 6e-6
+CLOCK_START = benchdeck.CLOCK_START
 # averaging starts a whole frame after cal_done and spans whole frames
 SETTLE_FRAMES = 2
 AVERAGE_FRAMES = 4

@@ -7,12 +7,12 @@ import sys
 
 from isard import benchdeck, measure
 
-PERIOD = 1 / 600e3
-CLOCK_START = 6e-6
-RESET_RELEASE = CLOCK_START + 3.3 * PERIOD
+PERIOD = benchdeck.PERIOD
+CLOCK_START = benchdeck.CLOCK_START
 # calibration ends on edge 54 at the latest legal count of 64 cycles after the
 # reset release at edge 3.3; the staircase starts after that
 STAIRCASE_EDGE = 4 + 64
+STAIRCASE_START = CLOCK_START + STAIRCASE_EDGE * PERIOD
 EDGE_MARGIN = 14
 TRIM_BITS = 8
 
@@ -89,10 +89,9 @@ def deck(env, root, start, step, select, code, stop, path):
 
 def decisions(time, waves, threshold):
     """(level in mV, decision) of every enabled comparison on the staircase."""
-    staircase_start = CLOCK_START + STAIRCASE_EDGE * PERIOD
     found = []
     for falling in measure.crossings(time, waves["clk"], threshold, rising=False):
-        if falling < staircase_start or falling + PERIOD / 2 > time[-1]:
+        if falling < STAIRCASE_START or falling + PERIOD / 2 > time[-1]:
             continue
         if measure.value_at(time, waves["comp_en"], falling + PERIOD / 4) < threshold:
             continue
@@ -121,16 +120,15 @@ def search(env, root, label, passes, select, code=128):
         reversals += len(benchdeck.REVERSAL.findall(log))
         time, waves = measure.read_wrdata(path, WAVES)
         done = measure.crossings(time, waves["cal_done"], threshold, rising=True)
-        if not done or done[0] > CLOCK_START + STAIRCASE_EDGE * PERIOD:
+        if not done or done[0] > STAIRCASE_START:
             raise measure.MeasureError(f"{label}: calibration not done before the staircase")
         found = decisions(time, waves, threshold)[:count]
         if len(found) < count:
             raise measure.MeasureError(f"{label}: {len(found)} decisions, expected {count}")
         offset = measure.staircase_offset([level for level, _ in found], [decided for _, decided in found])
         centre = offset
-        staircase_start = CLOCK_START + STAIRCASE_EDGE * PERIOD
         code = sum(1 << bit for bit in range(TRIM_BITS)
-                   if measure.value_at(time, waves[f"t{bit}"], staircase_start) > threshold)
+                   if measure.value_at(time, waves[f"t{bit}"], STAIRCASE_START) > threshold)
     return offset, reversals, code
 
 
