@@ -10,9 +10,9 @@ XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1;
 CELLS     := $(notdir $(wildcard cells/*))
 CELL_NETS := $(foreach c,$(CELLS),build/cells/$(c).spice)
 
-.PHONY: all cells rtl test convert-tt signoff clean
+.PHONY: all cells layout rtl test convert-tt signoff clean
 
-all: cells rtl
+all: cells rtl layout
 
 # ------------------------------------------------------------------------------
 # Cell netlists from xschem
@@ -27,11 +27,37 @@ build/cells/%.spice: cells/$$*/$$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout from the Magic scripts
+# ------------------------------------------------------------------------------
+
+# Each drawn cell has cells/CELL/CELL.tcl, run in its own folder so that the
+# subcells of two layouts never share a name.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).tcl),build/layout/$(c)/$(c).gds))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl
+	@rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "no layout written: $@"; tail -n 20 $(dir $@)magic.log; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Tests and runs
 # ------------------------------------------------------------------------------
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# The tests run in a virtual environment of their own, so that a machine with
+# only python3 needs no set-up by hand.
+VENV := build/venv
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: all $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
 	$(MAKE) -s logic-test
 
 convert-tt: all
@@ -48,11 +74,15 @@ include rtl/rtl.mk
 include cells/cdac/cdac.mk
 include flow/flow.mk
 
+# generated benches and schematics
+benches/strike.sp: scripts/strike_bench.py
+	$(PYTHON) scripts/strike_bench.py > $@
+
 # generated schematics
 cells/comparator/comparator.sch: cells/comparator/comparator.py scripts/xschem_writer.py
 	$(PYTHON) cells/comparator/comparator.py
 
-cells/trim_array/trim_array.sch: cells/trim_array/trim_array.py scripts/xschem_writer.py
+cells/trim_array/trim_array.sch: cells/trim_array/trim_array.py scripts/xschem_writer.py $(wildcard cells/trim_array/trim_array.tcl)
 	$(PYTHON) cells/trim_array/trim_array.py
 
 clean:

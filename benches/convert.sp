@@ -10,11 +10,12 @@
 * Inputs
 * ------------------------------------------------------------------------------
 
-* Code centres, alternating low and high, the first near full scale. Each
+* Code centres from code 0 to code 1023, alternating low and high, the first
+* at full scale. Each
 * level changes in cycle 6 of the frame before the one that samples it.
 .param lsb    = {vref/1024}
 .param frame0 = {clock_start + 54*period}
-.param in0 = {1001.5*lsb}  in1 = {17.5*lsb}   in2 = {862.5*lsb} in3 = {139.5*lsb}
+.param in0 = {1023.5*lsb}  in1 = {0.5*lsb}    in2 = {862.5*lsb} in3 = {139.5*lsb}
 .param in4 = {733.5*lsb}   in5 = {291.5*lsb}  in6 = {612.5*lsb} in7 = {470.5*lsb}
 
 vinput vin_source 0 pwl(0 0 {ramp} {in0}

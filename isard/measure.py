@@ -14,6 +14,10 @@ class MeasureError(Exception):
     pass
 
 
+class OutsideStaircase(MeasureError):
+    """Every decision of a staircase came out the same."""
+
+
 def run_command(argv, module, commands):
     """Run the one command that argv names: 0 when it prints its figures,
     1 on a measurement error, 2 on a wrong call."""
@@ -147,6 +151,26 @@ def good_codes(struck, reference, tolerance=1):
     return sum(1 for code in struck if abs(code - reference) <= tolerance)
 
 
+def struck_nodes(deck_text):
+    """Node of each strike source (istrikeN 0 NODE exp...), by strike number."""
+    found = {}
+    for number, node in re.findall(r"^istrike(\d+)\s+0\s+(\S+)\s+exp\(", deck_text, re.IGNORECASE | re.MULTILINE):
+        found[int(number)] = node.lower()
+    if not found or sorted(found) != list(range(1, len(found) + 1)):
+        raise MeasureError("strike sources missing or not numbered 1 to N in the deck")
+    return [found[number] for number in sorted(found)]
+
+
+def worst_error_by_node(struck, reference, nodes):
+    """Largest distance of a struck code from the unstruck one, for each node."""
+    if not struck or len(struck) != len(nodes):
+        raise MeasureError(f"{len(struck)} struck codes against {len(nodes)} strikes")
+    worst = {}
+    for code, node in zip(struck, nodes):
+        worst[node] = max(worst.get(node, 0), abs(code - reference))
+    return worst
+
+
 # ------------------------------------------------------------------------------
 # Comparator offset
 # ------------------------------------------------------------------------------
@@ -163,10 +187,12 @@ def staircase_offset(levels, decisions):
         raise MeasureError("staircase does not rise")
     if any(decision not in (0, 1) for decision in decisions):
         raise MeasureError("decision is not 0 or 1")
+    if len(set(decisions)) == 1:
+        raise OutsideStaircase(f"offset lies outside the staircase {levels[0]:.4g} to {levels[-1]:.4g}")
     turns = [index for index in range(1, len(decisions)) if decisions[index - 1] == 1 and decisions[index] == 0]
     if len(turns) != 1 or any(decisions[index] == 0 for index in range(turns[0])) \
             or any(decisions[index] == 1 for index in range(turns[0], len(decisions))):
-        raise MeasureError("offset lies outside the staircase or decisions are not monotonic")
+        raise MeasureError("decisions along the staircase are not monotonic")
     index = turns[0]
     return 0.5 * (levels[index - 1] + levels[index])
 

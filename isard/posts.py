@@ -79,10 +79,17 @@ def strike(folder, vdd, vref, struck_count=16):
         raise measure.MeasureError(f"{len(strobes)} codes, expected {struck_count + 1}")
     codes = [code for _, code in strobes[:struck_count + 1]]
     reference, struck = codes[0], codes[1:]
+    try:
+        deck = open(os.path.join(folder, "run.sp")).read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the strike deck: {error}") from error
+    nodes = measure.struck_nodes(deck)
     for index, code in enumerate(struck):
         print(f"struck_code_{index} = {code}")
     print(f"reference_code = {reference}")
     print(f"good_codes = {measure.good_codes(struck, reference)}")
+    for node, error in measure.worst_error_by_node(struck, reference, nodes).items():
+        print(f"worst_error_{node}_lsb = {error}")
 
 
 def main(argv):

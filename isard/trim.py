@@ -9,18 +9,22 @@ from isard import benchdeck, measure
 
 PERIOD = benchdeck.PERIOD
 CLOCK_START = benchdeck.CLOCK_START
-# calibration ends on edge 54 at the latest legal count of 64 cycles after the
-# reset release at edge 3.3; the staircase starts after that
-STAIRCASE_EDGE = 4 + 64
+# The staircase starts two cycles after the 51-cycle calibration that follows
+# the reset release at edge 3.3. A longer calibration fails the search.
+CALIBRATION_CYCLES = 51
+STAIRCASE_EDGE = 4 + CALIBRATION_CYCLES + 2
 STAIRCASE_START = CLOCK_START + STAIRCASE_EDGE * PERIOD
 EDGE_MARGIN = 14
 TRIM_BITS = 8
 
-# (start mV, step mV, decisions) of each search pass
-COARSE_TRIMMED = (-12.0, 1.0, 24)
-FINE_TRIMMED = (-0.6, 0.05, 24)
-COARSE_FIXED = (-60.0, 2.5, 48)
-COARSE_END = (-150.0, 6.25, 48)
+# Search passes, each (start mV, step mV, decisions). A search takes its
+# narrow plan first and the wide one only when the offset lies outside it.
+TRIMMED = [(-2.4, 0.1, 48)]
+TRIMMED_WIDE = [(-12.0, 1.0, 24), (-0.6, 0.05, 24)]
+FIXED_128 = [(-30.0, 2.5, 24)]
+FIXED_128_WIDE = [(-60.0, 2.5, 48)]
+END_CODE = [(-150.0, 6.25, 48)]
+PASSES = TRIMMED + TRIMMED_WIDE + FIXED_128 + FIXED_128_WIDE + END_CODE
 
 TRIM_NODES = " ".join(f"v(t{bit})" for bit in range(TRIM_BITS - 1, -1, -1))
 WAVES = ["clk", "comp_en", "comp", "reference", "vcm", "cal_done"] + [f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
@@ -32,7 +36,7 @@ FIXED = 1e13
 
 def deck(env, root, start, step, select, code, stop, path):
     """Comparator, trim array, sample driver and sequencer on a 2.7 pF top plate."""
-    edges = STAIRCASE_EDGE + int(1.2 * max(COARSE_TRIMMED[2], COARSE_FIXED[2], COARSE_END[2])) + EDGE_MARGIN
+    edges = STAIRCASE_EDGE + int(1.2 * max(count for _, _, count in PASSES)) + EDGE_MARGIN
     points = ["0 0", "{ramp} {vcm}"]
     for edge in range(STAIRCASE_EDGE, edges):
         # levels move 100 ns after a rising edge, clear of the logic's events
@@ -132,10 +136,20 @@ def search(env, root, label, passes, select, code=128):
     return offset, reversals, code
 
 
+def search_wide(env, root, label, plans, select, code=128):
+    """search() over the first plan, then the next ones while the offset lies outside."""
+    for number, passes in enumerate(plans):
+        try:
+            return search(env, root, f"{label}{'_wide' * number}", passes, select, code)
+        except measure.OutsideStaircase:
+            if number == len(plans) - 1:
+                raise
+
+
 def offsets(env, root):
     """Offset after the trim and at code 128, for one mismatch sample."""
-    trimmed, reversals, code = search(env, root, "trimmed", [COARSE_TRIMMED, FINE_TRIMMED], SEQUENCER)
-    untrimmed, more, _ = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
+    trimmed, reversals, code = search_wide(env, root, "trimmed", [TRIMMED, TRIMMED_WIDE], SEQUENCER)
+    untrimmed, more, _ = search_wide(env, root, "code128", [FIXED_128, FIXED_128_WIDE], FIXED, 128)
     print(f"trim_code = {code}")
     print(f"offset_signed_mv = {trimmed:.4f}")
     print(f"offset_mv = {abs(trimmed):.4f}")
@@ -146,10 +160,10 @@ def offsets(env, root):
 
 def span(env, root):
     """Trim range at both end codes and the mean step, at the corner."""
-    centre, reversals, _ = search(env, root, "code128", [COARSE_FIXED], FIXED, 128)
-    low_end, more, _ = search(env, root, "code0", [COARSE_END], FIXED, 0)
+    centre, reversals, _ = search_wide(env, root, "code128", [FIXED_128, FIXED_128_WIDE], FIXED, 128)
+    low_end, more, _ = search(env, root, "code0", END_CODE, FIXED, 0)
     reversals += more
-    high_end, more, _ = search(env, root, "code255", [COARSE_END], FIXED, 255)
+    high_end, more, _ = search(env, root, "code255", END_CODE, FIXED, 255)
     print(f"span_low_mv = {low_end - centre:.3f}")
     print(f"span_high_mv = {high_end - centre:.3f}")
     print(f"span_mv = {min(abs(low_end - centre), abs(high_end - centre)):.3f}")

@@ -33,6 +33,33 @@ xsample vdd vss sample top vcm sgate sample_driver
 xcomp   vdd vss clk comp_en top vcm comp lat_p lat_n comparator
 xtrim   vdd vss lat_p lat_n t7 t6 t5 t4 t3 t2 t1 t0 trim_array
 
+* ------------------------------------------------------------------------------
+* Wire estimates between the cells
+* ------------------------------------------------------------------------------
+* Lengths come from the floor plan: the capacitor array (about 80 x 80 um)
+* with the eleven bit switches in a row of about 120 um along its lower edge,
+* the gate generator at the row's end, the comparator and trim array at the
+* top-plate corner, and the sequencer 100 to 200 um away. Metal2 of minimum
+* width has 0.08 fF/um to substrate; 0.1 fF/um is used to count the coupling
+* to its neighbours.
+cwire_vg     vg     vss 15f
+cwire_sgate  sgate  vss 3f
+cwire_top    top    vss 5f
+cwire_lat_p  lat_p  vss 2f
+cwire_lat_n  lat_n  vss 2f
+cwire_clk    clk    vss 25f
+cwire_bot9   bot9   vss 2f
+cwire_bot8   bot8   vss 2f
+cwire_bot7   bot7   vss 2f
+cwire_bot6   bot6   vss 2f
+cwire_bot5   bot5   vss 2f
+cwire_bot4   bot4   vss 2f
+cwire_bot3   bot3   vss 2f
+cwire_bot2   bot2   vss 2f
+cwire_bot1   bot1   vss 2f
+cwire_bot0   bot0   vss 2f
+cwire_botd   botd   vss 2f
+
 * vcm decoupling, about 5 pF
 * The top-plate switch draws up to 2 pC from vcm in each track phase, and vcm
 * comes through 1 kOhm, so the charge is taken from this capacitor instead.
@@ -55,6 +82,30 @@ xcore vdd vss vin vref vcm clk sample track comp_en
 + b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + comp sgate vg top isard_adc_core
+* control and trim lines from the sequencer, 100 to 200 um of metal2
+cwire_sample  sample  vss 15f
+cwire_track   track   vss 15f
+cwire_comp_en comp_en vss 15f
+cwire_comp    comp    vss 15f
+cwire_b9 b9 vss 15f
+cwire_b8 b8 vss 15f
+cwire_b7 b7 vss 15f
+cwire_b6 b6 vss 15f
+cwire_b5 b5 vss 15f
+cwire_b4 b4 vss 15f
+cwire_b3 b3 vss 15f
+cwire_b2 b2 vss 15f
+cwire_b1 b1 vss 15f
+cwire_b0 b0 vss 15f
+cwire_trim7 trim7 vss 10f
+cwire_trim6 trim6 vss 10f
+cwire_trim5 trim5 vss 10f
+cwire_trim4 trim4 vss 10f
+cwire_trim3 trim3 vss 10f
+cwire_trim2 trim2 vss 10f
+cwire_trim1 trim1 vss 10f
+cwire_trim0 trim0 vss 10f
+
 xsequencer vdd vss clk rst_n comp sample track comp_en
 + b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0

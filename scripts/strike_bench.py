@@ -7,18 +7,30 @@ import sys
 
 # (node, strike time in clock periods from the frame start, offset in ns)
 # Rising edges lie at whole periods and decisions at the half periods from 2.5
-# on. The first sgate strike lands on the sampling instant.
+# on. sample falls at 1.5 (the sampling instant) and track at 2.0, when the
+# input switches open. The first eight strikes hit sgate and the last eight vg.
 STRIKES = [
-    ("sgate",  1.5,   0), ("sgate",  2.5, -3), ("sgate",  3.0,  2), ("sgate",  5.5, -4),
-    ("sgate",  6.0,   5), ("sgate",  8.5, -2), ("sgate", 9.25,  0), ("sgate", 11.5, -1),
-    ("vg",     2.0,   3), ("vg",     2.5, -5), ("vg",     4.0,  2), ("vg",     6.5, -3),
-    ("vg",     7.0,   4), ("vg",     9.5, -1), ("vg",    10.0,  1), ("vg",    11.5, -4),
+    ("sgate",  1.5,  -2), ("sgate",  1.5,   0), ("sgate",  1.5,   1), ("sgate",  1.5,   3),
+    ("sgate",  2.5,   1), ("sgate",  3.0,   1), ("sgate",  0.0,   1), ("sgate", 11.5,  -1),
+    ("vg",     1.5,   0), ("vg",     2.0,  -2), ("vg",     2.0,   0), ("vg",     2.0,   1),
+    ("vg",     2.0,   3), ("vg",     2.5,   1), ("vg",     3.0,   1), ("vg",     0.5,   1),
 ]
+
+# Sweep over one frame, outside CI: the sampling instant and track release with
+# the nanoseconds around them, then every kind of clock edge just after it.
+EDGES = [0.0, 0.5, 1.0, 2.0, 2.5, 3.0, 6.5, 7.0, 11.0, 11.5]
+SWEEP = {
+    "sgate": [(1.5, offset) for offset in (-5, -2, 0, 1, 3, 10)] + [(edge, 1) for edge in EDGES],
+    "vg": [(1.5, offset) for offset in (-2, 0, 2)] + [(2.0, offset) for offset in (-2, 0, 1, 3, 10)]
+          + [(edge, 1) for edge in EDGES if edge not in (1.0, 2.0)],
+}
+SWEEP_DECKS = 2
+
 # breakpoints around each strike, because EXP sources set none of their own
 MARKS = ["0", "2p", "10p", "30p", "100p", "300p", "1n"]
 
 
-def deck():
+def deck(strikes=STRIKES):
     lines = [
         "* strike.sp   single-event strikes on sgate and vg during conversion",
         "* " + "=" * 78,
@@ -49,16 +61,16 @@ def deck():
         ".param tau_d = 100p",
         ".param peak  = {qstrike/(tau_d - tau_r)}",
     ]
-    for frame, (node, periods, offset) in enumerate(STRIKES, 1):
+    for frame, (node, periods, offset) in enumerate(strikes, 1):
         sign = "-" if offset < 0 else "+"
         lines.append(f".param strike{frame} = {{frame0 + {frame}*frame + {periods}*period {sign} {abs(offset)}n}}")
     lines.append("")
-    for frame, (node, _, _) in enumerate(STRIKES, 1):
+    for frame, (node, _, _) in enumerate(strikes, 1):
         when = f"{{strike{frame}}}"
         lines.append(f"istrike{frame} 0 {node} exp(0 {{peak}} {when} {{tau_r}} {when} {{tau_d}})")
     lines.append("")
     points = ["0 0"]
-    for frame in range(1, len(STRIKES) + 1):
+    for frame in range(1, len(strikes) + 1):
         points += [f"{{strike{frame} + {mark}}} 0" for mark in MARKS]
     lines.append("vmark strike_mark 0 pwl(" + points[0])
     for index in range(1, len(points), 7):
@@ -82,5 +94,18 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
+def sweep_deck(number):
+    """Sweep deck 1 or 2: half of each node's sweep, sgate first as in the bench."""
+    strikes = []
+    for node in ("sgate", "vg"):
+        half = len(SWEEP[node]) // SWEEP_DECKS
+        chosen = SWEEP[node][(number - 1) * half:number * half]
+        strikes += [(node, periods, offset) for periods, offset in chosen]
+    return deck(strikes)
+
+
 if __name__ == "__main__":
-    sys.stdout.write(deck())
+    if len(sys.argv) == 3 and sys.argv[1] == "--sweep":
+        sys.stdout.write(sweep_deck(int(sys.argv[2])))
+    else:
+        sys.stdout.write(deck())

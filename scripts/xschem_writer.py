@@ -49,8 +49,18 @@ def device_text(name, model, w, l, nf, d, g, s, b, reason, x, y):
     return "\n".join(lines)
 
 
-def schematic(generator, ports, devices, columns, pitch):
-    """Pins in port order, then the devices in a grid."""
+def wire_text(net, value, x, y):
+    """An estimated wire load from net to vss."""
+    return "\n".join([
+        f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cwire_{net} m=1 value={value:g}f}}",
+        f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 1 {{name=l_wire_{net}_a lab={net}}}",
+        f"C {{devices/lab_pin.sym}} {x} {y + 30} 0 1 {{name=l_wire_{net}_b lab=vss}}",
+        f"T {{wire estimate}} {x + 20} {y + 40} 0 0 0.2 0.2 {{}}",
+    ])
+
+
+def schematic(generator, ports, devices, columns, pitch, wires=()):
+    """Pins in port order, the devices in a grid, then the wire estimates."""
     parts = [header(generator)]
     for index, (kind, net) in enumerate(ports):
         parts.append(f"C {{devices/{kind}.sym}} 0 {index * 40} 0 0 {{name=p{index} lab={net}}}")
@@ -58,4 +68,7 @@ def schematic(generator, ports, devices, columns, pitch):
         x = 300 + (index % columns) * pitch
         y = (index // columns) * 200
         parts.append(device_text(*device, x, y))
+    rows = (len(devices) + columns - 1) // columns
+    for index, (net, value) in enumerate(wires):
+        parts.append(wire_text(net, value, 300 + index * pitch, rows * 200 + 100))
     return "\n".join(parts) + "\n"

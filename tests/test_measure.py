@@ -132,17 +132,52 @@ def test_staircase_offset_known_answer():
 
 
 def test_staircase_offset_out_of_range_fails():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.OutsideStaircase):
         measure.staircase_offset([0.0, 1.0, 2.0], [1, 1, 1])
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.OutsideStaircase):
         measure.staircase_offset([0.0, 1.0, 2.0], [0, 0, 0])
 
 
 def test_staircase_offset_non_monotonic_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.staircase_offset([0.0, 1.0, 2.0, 3.0], [1, 0, 1, 0])
+    for decisions in ([1, 0, 1, 0], [0, 1, 1, 0]):
+        with pytest.raises(measure.MeasureError) as caught:
+            measure.staircase_offset([0.0, 1.0, 2.0, 3.0], decisions)
+        assert not isinstance(caught.value, measure.OutsideStaircase)
     with pytest.raises(measure.MeasureError):
         measure.staircase_offset([0.0, 1.0, 2.0], [1, 2, 0])
+
+
+def test_search_wide_falls_back_only_when_outside(monkeypatch):
+    from isard import trim
+    tried = []
+
+    def search(env, root, label, passes, select, code=128):
+        tried.append(label)
+        if passes is trim.TRIMMED:
+            raise measure.OutsideStaircase("outside")
+        return (-7.5, 0, code)
+
+    monkeypatch.setattr(trim, "search", search)
+    assert trim.search_wide({}, "/", "trimmed", [trim.TRIMMED, trim.TRIMMED_WIDE], trim.SEQUENCER) == (-7.5, 0, 128)
+    assert tried == ["trimmed", "trimmed_wide"]
+
+    def noisy(env, root, label, passes, select, code=128):
+        raise measure.MeasureError("not monotonic")
+
+    monkeypatch.setattr(trim, "search", noisy)
+    with pytest.raises(measure.MeasureError):
+        trim.search_wide({}, "/", "trimmed", [trim.TRIMMED, trim.TRIMMED_WIDE], trim.SEQUENCER)
+
+
+def test_search_wide_outside_every_plan_fails(monkeypatch):
+    from isard import trim
+
+    def search(env, root, label, passes, select, code=128):
+        raise measure.OutsideStaircase("outside")
+
+    monkeypatch.setattr(trim, "search", search)
+    with pytest.raises(measure.OutsideStaircase):
+        trim.search_wide({}, "/", "code128", [trim.FIXED_128, trim.FIXED_128_WIDE], trim.FIXED)
 
 
 # ------------------------------------------------------------------------------
@@ -238,14 +273,50 @@ def test_convert_post_too_few_codes_fails(tmp_path):
         posts.convert(str(tmp_path), VDD, VREF)
 
 
+def strike_deck(nodes):
+    return "\n".join(f"istrike{number} 0 {node} exp(0 {{peak}} {{s}} {{tau_r}} {{s}} {{tau_d}})"
+                     for number, node in enumerate(nodes, 1)) + "\n"
+
+
 def test_strike_post_counts(tmp_path, capsys):
     lsb = VREF / 1024
     codes = [300] + [300] * 10 + [301, 299, 302, 250, 300, 298]
     synthetic_convert(str(tmp_path / "strike.txt"), codes, [300.5 * lsb] * len(codes))
+    (tmp_path / "run.sp").write_text(strike_deck(["sgate"] * 8 + ["vg"] * 8))
     posts.strike(str(tmp_path), VDD, VREF)
     figures = measure.parse_figures(capsys.readouterr().out)
     assert figures["good_codes"] == 13
     assert figures["reference_code"] == 300
+    assert figures["worst_error_sgate_lsb"] == 0
+    assert figures["worst_error_vg_lsb"] == 50
+
+
+def test_strike_post_without_deck_fails(tmp_path):
+    lsb = VREF / 1024
+    codes = [300] * 17
+    synthetic_convert(str(tmp_path / "strike.txt"), codes, [300.5 * lsb] * len(codes))
+    with pytest.raises(measure.MeasureError):
+        posts.strike(str(tmp_path), VDD, VREF)
+
+
+def test_struck_nodes_in_order():
+    deck = strike_deck(["sgate", "vg"]) + "* istrike3 0 top exp( is a comment\n"
+    assert measure.struck_nodes(deck) == ["sgate", "vg"]
+
+
+def test_struck_nodes_gap_fails():
+    deck = "istrike1 0 sgate exp(0 1 2 3 4 5)\nistrike3 0 vg exp(0 1 2 3 4 5)\n"
+    with pytest.raises(measure.MeasureError):
+        measure.struck_nodes(deck)
+    with pytest.raises(measure.MeasureError):
+        measure.struck_nodes("* no strikes\n")
+
+
+def test_worst_error_by_node_both_orders():
+    assert measure.worst_error_by_node([100, 97, 102, 100], 100, ["a", "a", "b", "b"]) == {"a": 3, "b": 2}
+    assert measure.worst_error_by_node([102, 100, 100, 97], 100, ["a", "a", "b", "b"]) == {"a": 2, "b": 3}
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_by_node([100, 100], 100, ["a"])
 
 
 def test_posts_missing_environment_fails(monkeypatch):

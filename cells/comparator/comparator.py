@@ -56,10 +56,10 @@ DEVICES = [
     # tail and input pair
     ("MTAIL", "pfet_01v8_lvt", 0.84, 2, 1, "tail", "rst", "vdd", "vdd",
      "long tail sets the current, pair in moderate inversion"),
-    ("MINP", "pfet_01v8_lvt", 8, 0.5, 2, "lat_n", "inp", "tail", "vdd",
-     "lvt for headroom at vcm 0.6 V, 4 um2 for offset"),
-    ("MINN", "pfet_01v8_lvt", 8, 0.5, 2, "lat_p", "inn", "tail", "vdd",
-     "lvt for headroom at vcm 0.6 V, 4 um2 for offset"),
+    ("MINP", "pfet_01v8_lvt", 10, 2, 2, "lat_n", "inp", "tail", "vdd",
+     "lvt for headroom at vcm 0.6 V, 20 um2 for offset, long for trim range"),
+    ("MINN", "pfet_01v8_lvt", 10, 2, 2, "lat_p", "inn", "tail", "vdd",
+     "lvt for headroom at vcm 0.6 V, 20 um2 for offset, long for trim range"),
 
     # regenerative latch
     ("MLPN", "pfet_01v8_lvt", 1, 0.35, 1, "out_n", "out_p", "lat_n", "vdd",

@@ -23,6 +23,14 @@ DRIVE_N = dict(model="nfet_01v8", w=0.5, l=0.15)
 DRIVE_P = dict(model="pfet_01v8", w=1.0, l=1)
 
 UNIT_REASON = "minimum gate, one trim step"
+DRIVER_FINGERS = 4
+UNITS_PER_FINGER = 16
+
+# Latch-node buses of the floor plan: one metal2 bus of about 60 um along the
+# unit row for each node, 0.08 fF/um to substrate plus coupling to the other
+# bus and the unit contacts. They stand only until the array has a layout.
+BUS_WIRE_FF = 12
+DRAWN = Path(__file__).with_name("trim_array.tcl").exists()
 
 PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "lat_p"), ("iopin", "lat_n")]
 PORTS += [("ipin", f"t{bit}") for bit in reversed(range(BITS))]
@@ -35,14 +43,17 @@ PORTS += [("ipin", f"t{bit}") for bit in reversed(range(BITS))]
 def devices():
     listing = []
 
-    # Drivers are scaled with their bit, one finger a unit. Each unit's gate then
-    # sees the same source impedance, so the kick from the rising latch node
-    # through the unit gate cancels at code 128 instead of leaving an offset.
+    # Drivers are scaled with their bit, one unit width a unit. Each unit's gate
+    # then sees the same source impedance, so the kick from the rising latch
+    # node through the unit gate cancels at code 128 instead of leaving an
+    # offset. At most four fingers each, because every finger is a transistor
+    # of the extracted netlist.
     for bit in reversed(range(BITS)):
-        fingers = 2 ** bit
-        drive_p = dict(DRIVE_P, w=round(DRIVE_P["w"] * fingers, 2), nf=fingers)
-        drive_n = dict(DRIVE_N, w=round(DRIVE_N["w"] * fingers, 2), nf=fingers)
-        reason = f"{fingers} fingers, one for each unit gate"
+        weight = 2 ** bit
+        fingers = min(weight, DRIVER_FINGERS)
+        drive_p = dict(DRIVE_P, w=round(DRIVE_P["w"] * weight, 2), nf=fingers)
+        drive_n = dict(DRIVE_N, w=round(DRIVE_N["w"] * weight, 2), nf=fingers)
+        reason = f"{weight} unit widths as {fingers} fingers"
         listing.append((f"MDP{bit}B", drive_p, f"t{bit}_b", f"t{bit}", "vdd", "vdd", reason))
         listing.append((f"MDN{bit}B", drive_n, f"t{bit}_b", f"t{bit}", "vss", "vss", reason))
         listing.append((f"MDP{bit}", drive_p, f"t{bit}_on", f"t{bit}_b", "vdd", "vdd", reason))
@@ -60,7 +71,7 @@ def devices():
     # simulation carries 17 devices instead of 513.
     for bit in reversed(range(BITS)):
         weight = 2 ** bit
-        group = dict(UNIT, w=round(UNIT["w"] * weight, 2))
+        group = dict(UNIT, w=round(UNIT["w"] * weight, 2), nf=max(1, weight // UNITS_PER_FINGER))
         reason = f"{weight} units as one device"
         listing.append((f"MP{bit}", group, "lat_p", f"t{bit}_on", "lat_p", "vss", reason))
         listing.append((f"MN{bit}", group, "lat_n", f"t{bit}_b", "lat_n", "vss", reason))
@@ -75,7 +86,8 @@ def devices():
 def schematic():
     flat = [(name, size["model"], size["w"], size["l"], size.get("nf", 1), d, g, s, b, reason)
             for name, size, d, g, s, b, reason in devices()]
-    return xschem_writer.schematic("trim_array.py", PORTS, flat, columns=32, pitch=300)
+    loads = [] if DRAWN else [("lat_p", BUS_WIRE_FF), ("lat_n", BUS_WIRE_FF)]
+    return xschem_writer.schematic("trim_array.py", PORTS, flat, columns=32, pitch=300, wires=loads)
 
 
 if __name__ == "__main__":
