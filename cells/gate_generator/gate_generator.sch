@@ -234,8 +234,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1000 0 0 {name=Cboot model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 1300 970 0 1 {name=l137 lab=cap_top}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l138 lab=cap_bot}
 T {12.8 pF, 23x the vg load, keeps vg - vin
-above 0.9 vdd drawn, with the pull-down's
-leakage over a track phase at ff_hot} 1320 1050 0 0 0.2 0.2 {}
+above 0.9 vdd at ff_hot with the drawn
+cell's parasitics} 1320 1050 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=Mbottom L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 970 0 1 {name=l139 lab=cap_bot}
