@@ -37,6 +37,13 @@ LAYOUTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).tcl),build/layou
 
 layout: $(LAYOUTS)
 
+# layout plots of the datasheet, through KLayout's Python module
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUTS) --out doc/figures
+
 build/layout/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > magic.log 2>&1 \
@@ -67,6 +74,40 @@ signoff: all
 	signoff run signoff/isard_adc.toml
 
 # ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+# Strike time swept over one frame on sgate and vg, 250 fC, at tt and ss_hot
+SWEEP_CORNERS := tt ss_hot
+SWEEP_DECKS   := 1 2
+
+.PHONY: strike-sweep
+strike-sweep: all
+	@mkdir -p build/sweep
+	for deck in $(SWEEP_DECKS); do \
+		$(PYTHON) scripts/strike_bench.py --sweep $$deck > build/sweep/strike_sweep_$$deck.sp || exit 1; \
+	done
+	for corner in $(SWEEP_CORNERS); do for deck in $(SWEEP_DECKS); do \
+		signoff sim signoff/isard_adc.toml strike -D strike_deck=build/sweep/strike_sweep_$$deck.sp \
+			--corner $$corner --samples 0 --at qstrike=2.5e-13 --out build/sweep/$${corner}_$$deck \
+			> build/sweep/$${corner}_$$deck.log 2>&1 & \
+	done; done; wait
+	grep -h "worst_error\|good_codes\|struck_code" build/sweep/*.log
+
+# Each block's shortest bench at the corner crossings
+CROSSINGS := ss_cold ff_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := comparator trim_span track sample_driver_strike convert
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^row" build/crossings/*.log
+
+# ------------------------------------------------------------------------------
 # Sequencer, capacitor array and flow rules
 # ------------------------------------------------------------------------------
 
@@ -78,7 +119,6 @@ include flow/flow.mk
 benches/strike.sp: scripts/strike_bench.py
 	$(PYTHON) scripts/strike_bench.py > $@
 
-# generated schematics
 cells/comparator/comparator.sch: cells/comparator/comparator.py scripts/xschem_writer.py
 	$(PYTHON) cells/comparator/comparator.py
 
