@@ -79,7 +79,7 @@ signoff: all
 
 # Strike time swept over one frame on sgate and vg, 250 fC, at tt and ss_hot
 SWEEP_CORNERS := tt ss_hot
-SWEEP_DECKS   := 1 2
+SWEEP_DECKS   := 1 2 3 4
 
 .PHONY: strike-sweep
 strike-sweep: all
@@ -93,6 +93,18 @@ strike-sweep: all
 			> build/sweep/$${corner}_$$deck.log 2>&1 & \
 	done; done; wait
 	grep -h "worst_error\|good_codes\|struck_code" build/sweep/*.log
+
+# Untrimmed and trimmed offset over 64 mismatch samples at each corner
+OFFSET_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: offset-64
+offset-64: all
+	@mkdir -p build/offset64
+	for corner in $(OFFSET_CORNERS); do \
+		signoff sim signoff/isard_adc.toml trim --corner $$corner --samples 64 -j 6 \
+			--out build/offset64/$$corner > build/offset64/$$corner.log 2>&1 || exit 1; \
+	done
+	grep -h "^trim .* mismatch\|^row" build/offset64/*.log
 
 # Each block's shortest bench at the corner crossings
 CROSSINGS := ss_cold ff_low_supply ss_passives_low ff_passives_high

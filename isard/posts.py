@@ -73,17 +73,17 @@ def convert(folder, vdd, vref, count=8):
     print(f"error_lsb = {measure.worst_code_error(codes, expected)}")
 
 
-def strike(folder, vdd, vref, struck_count=16):
-    time, waves, period, strobes, cycles = read_converter(os.path.join(folder, "strike.txt"), vdd, vref)
-    if len(strobes) < struck_count + 1:
-        raise measure.MeasureError(f"{len(strobes)} codes, expected {struck_count + 1}")
-    codes = [code for _, code in strobes[:struck_count + 1]]
-    reference, struck = codes[0], codes[1:]
+def strike(folder, vdd, vref):
     try:
         deck = open(os.path.join(folder, "run.sp")).read()
     except OSError as error:
         raise measure.MeasureError(f"cannot read the strike deck: {error}") from error
     nodes = measure.struck_nodes(deck)
+    time, waves, period, strobes, cycles = read_converter(os.path.join(folder, "strike.txt"), vdd, vref)
+    if len(strobes) < len(nodes) + 1:
+        raise measure.MeasureError(f"{len(strobes)} codes, expected {len(nodes) + 1}")
+    codes = [code for _, code in strobes[:len(nodes) + 1]]
+    reference, struck = codes[0], codes[1:]
     for index, code in enumerate(struck):
         print(f"struck_code_{index} = {code}")
     print(f"reference_code = {reference}")

@@ -24,7 +24,7 @@ SWEEP = {
     "vg": [(1.5, offset) for offset in (-2, 0, 2)] + [(2.0, offset) for offset in (-2, 0, 1, 3, 10)]
           + [(edge, 1) for edge in EDGES if edge not in (1.0, 2.0)],
 }
-SWEEP_DECKS = 2
+SWEEP_DECKS = 4
 
 # breakpoints around each strike, because EXP sources set none of their own
 MARKS = ["0", "2p", "10p", "30p", "100p", "300p", "1n"]
@@ -84,7 +84,7 @@ def deck(strikes=STRIKES):
         "",
         ".control",
         "set num_threads=1",
-        "let stop = 6u + 260*(1/600k)",
+        f"let stop = 6u + {54 + 12 * (len(strikes) + 1) + 2}*(1/600k)",
         "tran 50n $&stop",
         "wrdata strike.txt v(clk) v(rst_n) v(cal_done) v(valid) v(vin_source) "
         + " ".join(f"v(code{bit})" for bit in range(9, -1, -1)),
@@ -95,7 +95,7 @@ def deck(strikes=STRIKES):
 
 
 def sweep_deck(number):
-    """Sweep deck 1 or 2: half of each node's sweep, sgate first as in the bench."""
+    """Sweep deck 1 to SWEEP_DECKS: a share of each node's sweep, sgate first as in the bench."""
     strikes = []
     for node in ("sgate", "vg"):
         half = len(SWEEP[node]) // SWEEP_DECKS

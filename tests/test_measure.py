@@ -299,6 +299,15 @@ def test_strike_post_without_deck_fails(tmp_path):
         posts.strike(str(tmp_path), VDD, VREF)
 
 
+def test_strike_post_too_few_codes_fails(tmp_path):
+    lsb = VREF / 1024
+    codes = [300] * 9
+    synthetic_convert(str(tmp_path / "strike.txt"), codes, [300.5 * lsb] * len(codes))
+    (tmp_path / "run.sp").write_text(strike_deck(["sgate"] * 8 + ["vg"] * 8))
+    with pytest.raises(measure.MeasureError):
+        posts.strike(str(tmp_path), VDD, VREF)
+
+
 def test_struck_nodes_in_order():
     deck = strike_deck(["sgate", "vg"]) + "* istrike3 0 top exp( is a comment\n"
     assert measure.struck_nodes(deck) == ["sgate", "vg"]
