@@ -148,14 +148,54 @@ Trim bench repeated its logic state.
    The co-simulated sequencer is not reset with the analog circuit, so from the second pass on it never calibrated again.
    Each pass is now a fresh ngspice run of a netlist that differs only in parameter values, so the seed draws the same mismatch sample in every pass.
 
-2.5 Budgets missed
-------------------
+2.5 Comparator offset and trim range
+------------------------------------
 
-Untrimmed comparator offset.
-   Over 16 mismatch samples a corner (``signoff run``, trim bench, schematic) the offset at code 128 has a standard deviation of 7.9 mV at tt, 7.8 mV at ss_cold, 8.7 mV at ss_hot and 9.5 mV at ff_hot, against the 6 mV budget of the plan.
-   The offset at code 128 is read from a 2.5 mV staircase, so each value is known to 1.25 mV.
-   The trim still covers it, because its range is 30.6 mV at ss_cold, and the offset after trim lies between 0.025 and 0.425 mV in all 64 samples.
-   The miss stands in ``signoff/pending``.
+Untrimmed offset above its budget.
+   Over 16 mismatch samples a corner (``signoff run``, trim bench, schematic) the offset at code 128 had a standard deviation of 7.8 to 9.5 mV against the 6 mV budget of the plan, and the trim range of 30.6 mV at ss_cold covered only about 3.2 sigma of it.
+   The kit's continuous models give the pfet_01v8_lvt a threshold mismatch of 10.89 mV um over the square root of the gate area, so the 8/0.5 um input pair alone gives 7.7 mV of sigma for the difference of its two devices, which is nearly all of the figure.
+   The latch devices add about 3 to 4 mV in quadrature, because the pair's gain divides them.
+   The pair now has 20 um2 per device (10/2 um), which gives 3.4 mV from the pair.
+   With a 20/1 um pair the trim bench gave a sigma of 4.4 mV at tt over 16 samples (``signoff sim ... trim --corner tt --samples 16``, schematic); the 10/2 um pair has the same area.
+
+Trim range that stops growing with the unit.
+   With the 20/1 um pair and the 12 fF latch-node bus estimate on the trim array's schematic, the range at ss_cold was 26.9 mV, just above the 25 mV row.
+   A unit of 0.6 um instead of 0.42 um gave only 29.4 mV, because the trim array is most of the capacitance of the integration nodes, so the imbalance per code falls as the unit grows.
+   The longer 10/2 um pair runs at a higher current density, which raises I/gm, and gave 39.4 mV at ss_cold and a step of 0.71 mV at ff_hot with the 0.42 um unit (``trim_span``, schematic with the bus estimate).
+   The 0.6 um unit gave the same range, so the unit stays at 0.42 um.
+
+Flip level shifted by the evaluation edge.
+   With the 10/2 um pair the comparator bench, whose top plate is fed through 47 kOhm, decided every -0.5 LSB input as 1 at code 128.
+   The larger pair kicks the floating top plate unlike the well-decoupled inn, which moves the flip level by about -1.5 to -2.2 mV.
+   The converter's calibration takes the decision in the same sampling sequence, so the trim removes this shift with the mismatch offset, and the trim bench measures what is left.
+   The comparator's own decision-time bench now feeds both inputs through 1 kOhm and times decisions at 0.5 LSB from the flip level.
+
+2.6 Layout
+----------
+
+Boost ratio lost in the drawn gate generator.
+   The drawn cell gave a boost ratio (vg - vin over vdd, with vin at 1.5 V) of 0.8973 at ff_hot against the 0.9 budget, with 0.9007 on the schematic in the same bench.
+   The MIM load on vg carries 13.4 fF of extra plate capacitance in the extraction, and the delay chain's wiring moves the ratio by a few tenths of a millivolt a femtofarad.
+   The boost capacitor is now 80 x 80 um, which gives 0.920 at ff_hot on the extracted cell (``signoff run signoff/gate_generator.toml``).
+
+Latch-node imbalance from lumped junctions.
+   Magic gives a net's whole source and drain area to the first device it meets, so a mirrored unit row with unlike first devices on the two nodes gave an imbalance of 0.145 to 0.25 units at code 128.
+   The first drawn trim array used a shifted copy instead of a mirror image, which met the balance row but did not interleave the two nodes.
+   The array now interleaves mirrored pairs of lat_p and lat_n fingers from the centre out and crosses the two buses at the centre, which gives 0.09 to 0.12 units.
+   The interleaved fingers add 12.1 fF of coupling between lat_p and lat_n, and each node carries about 20 fF of wiring, against 6.5 fF in the first cut.
+   A wider bus gap brought the coupling only to 9.6 fF and broke the balance row at ss_cold.
+
+2.7 Simulation
+--------------
+
+Converter runs slowed by load.
+   With eight or more simulations at once on this machine, the CPU time of one converter run grows by 1.5 to 2 times, and runs met their 20 and 30 minute limits.
+   Four full convert runs at once took 778 to 938 s each (``ngspice -b`` on the decks that ``signoff sim`` wrote): 778 s for the schematic core with the earlier DC inputs, 790 s with the whole-range inputs, and 918 to 938 s with the extracted cells, so the extracted cells add about 17 %.
+   The strike sweep is split into four decks of eight strikes, and benches outside CI run at most four at a time.
+
+Paths in lower case.
+   ngspice folds the d_cosim model's path to lower case, so a project folder with an upper-case letter in its path loses the sequencer, and every output stays at zero.
+   The benches must run from a folder whose path is in lower case.
 
 3. Run times
 ============
