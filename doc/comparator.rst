@@ -83,17 +83,35 @@ The main devices are listed below. Widths and lengths are in um.
 ============== ============== ========= ==========================================
 Device         Model          W / L     Reason
 ============== ============== ========= ==========================================
-MINP, MINN     pfet_01v8_lvt  8 / 0.5   headroom at vcm 0.6 V, 4 um2 for offset
+MINP, MINN     pfet_01v8_lvt  10 / 2    headroom at vcm 0.6 V, 20 um2 for offset, I/gm for trim range
 MTAIL          pfet_01v8_lvt  0.84 / 2  sets the current, pair in moderate inversion
 MLPN, MLPP     pfet_01v8_lvt  1 / 0.35  turn on early in the integration
 MLNN, MLNP     nfet_01v8      0.84/0.15 regeneration
 MRIN, MRIP     nfet_01v8      0.84/0.15 clear the integration nodes and trim load
 trim unit      nfet_01v8      0.42/0.15 smallest gate, one trim step
-bit k driver   pfet, nfet     2^k units unit source impedance for every gate
+bit k driver   pfet, nfet     2^k units unit source impedance for every gate, at most 4 fingers
 ============== ============== ========= ==========================================
 
 The comparator and trim array schematics are written by comparator.py and
-trim_array.py beside them.
+trim_array.py beside them. Bit k's units are one device of 2^k unit widths
+drawn as wide fingers (bit 7 as eight fingers of 6.72 um a side).
+
+3.1 Layout
+----------
+
+Both cells are drawn by Magic scripts beside their schematics. The
+comparator (18.0 x 30.0 um) has its input pair as one A B B A row with a
+dummy finger at each end, the two latch halves mirrored about the vertical
+axis with the tail, clock and rst on it, and lat_p and lat_n as mirror-image
+metal4 lines of equal length to the top edge. The trim array
+(66.8 x 78.5 um) is a mirror image about its centre line: each bit's lat_p
+and lat_n fingers form mirrored pairs from the centre out, the two buses run
+side by side and cross at the centre, and the drivers are folded behind the
+row. The interleaved fingers put 12.1 fF between lat_p and lat_n, and each
+node carries about 20 fF of wiring (extracted).
+
+.. image:: figures/layout_comparator.png
+.. image:: figures/layout_trim_array.png
 
 4. Results
 ==========

@@ -89,3 +89,64 @@ It is kept here with the state of the design at the time of this record.
      - high
      - convert and strike must instantiate the extracted netlists of all four drawn cells, built in the same CI run, and fail when one is missing. Estimated wire loads stay wherever a schematic is still simulated.
      - Not built yet, because no cell is drawn. The rule stands in the pending rows of the four layouts and of the extracted-core rows.
+
+3. Review of the remaining work
+===============================
+
+A third reading covered the layout and the model still to come, looking for what breaks at the limits: simulation cost, budgets, faults that cannot be caught, and orderings that force rework.
+Its findings and the repairs of the first circuit's review are kept below with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A trim array drawn finger by finger would add over 1,000 transistors to every converter bench, and convert, strike and power would run three to four times longer.
+     - high
+     - Drivers of at most four fingers and each bit's units as a few wide fingers a side (bit 7 as eight 6.72 um fingers), 152 transistors in all. The trim array was drawn and extracted first.
+     - ``signoff run signoff/trim_array.toml`` (152 extracted transistors, LVS match). Four full convert runs side by side: 918 to 938 s with the extracted cells against 778 to 790 s on the schematics (design notes, section 2.7).
+   * - L2
+     - The model bench, its fault, two more faults and four cell configurations would take CI near 40 minutes before extraction slows anything, and the trim bench alone took about 100 CPU-minutes.
+     - high
+     - The trim bench measures the trimmed offset in one fine pass and the untrimmed one over 24 decisions, with wider passes only when the offset lies outside, and starts its staircase two cycles after calibration. The circuit fault aims at dc_error_typical (one convert run at tt), the logic fault at the logic bench.
+     - Run times on the extracted core in the design notes, section 3. CI wall time in the design notes.
+   * - L4
+     - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
+     - medium
+     - A 12 fF bus estimate went on each latch node of the trim array's schematic before resizing. The input pair grew to 10/2 um (sigma from the pair 3.4 mV) and the range rose to 39.4 mV at ss_cold with the estimate.
+     - ``trim_span`` and the 16-sample ``trim`` row at every corner in CI, ``make offset-64`` outside CI, both on the extracted comparator and trim array.
+   * - P1
+     - Only the capacitor array carried wire estimates, so the nets between cells and the schematic cells ran without wiring.
+     - medium
+     - Estimates from the floor plan on every net between cells (vg, sgate, top, latch nodes, bottom plates, clock and the sequencer's lines) in the converter netlist, and on the trim array's latch-node buses while it had no layout. The four drawn cells carry their extracted wiring.
+     - ``convert``, ``strike``, ``power`` and ``track`` with the netlist's estimates and the extracted cells.
+   * - P2
+     - The track bench showed gate-oxide voltages of 2.2 to 2.4 V and conducting Vds up to 1.94 V.
+     - medium
+     - Cause found: at track start the plates at 0 V charge toward vin within a few ns and lift the top plate by about 1 V faster than the top-plate switch can hold it, while the MSB plate, already at vin, floats until vg has boosted. The MSB ground switch then sees 2.27 V on its oxide. A top-plate switch four times wider brought it only to 2.18 V.
+     - ``track``, with the figures and the attempts in the design notes. Still above the rule, listed in ``signoff/pending``.
+   * - P3
+     - The eight DC inputs never reached the two end codes.
+     - medium
+     - Inputs at the centres of codes 1023, 0, 862, 139, 733, 291, 612 and 470.
+     - ``convert`` at every corner.
+   * - P4
+     - The strike bench never struck vg at its most sensitive instants.
+     - high
+     - Strike times swept over one frame on both nodes (``make strike-sweep``). The binding bench strikes the sampling instant with the nanoseconds around it, the release of track, a decision edge, a DAC update and both levels of each node, and prints each node's worst code error.
+     - ``strike`` at tt and ss_hot, 250 and 500 fC; sweep results in the design notes.
+   * - P5
+     - The untrimmed offset sigma was 7.8 to 9.5 mV against the 6 mV budget.
+     - high
+     - Input pair from 4 to 20 um2 a device, as L4.
+     - The 16-sample ``trim`` row at every corner, ``make offset-64``.
+   * - P6
+     - The blocks had not been run at the crossings of the specification's ranges.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at ss_cold, ff at 1.62 V and 105 C, and ss and ff with the passives at the opposite extreme.
+     - Results in the design notes.

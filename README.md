@@ -44,21 +44,24 @@ Rows not met or not built yet are listed in `signoff/pending`.
 
 ## Setting up
 
-The project needs the tools of the `chip` machine on PATH: ngspice 45 with XSPICE d_cosim for Icarus, xschem, Icarus Verilog, Yosys, OpenSTA (`sta`), OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK in `$PDK_ROOT`, and the project's sign-off tool `signoff`.
+The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim for Icarus, xschem, Magic and netgen, KLayout with its Python module (for the layout plots), Icarus Verilog, Yosys, OpenSTA (`sta`), python3 with its venv module, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK in `$PDK_ROOT`, and the project's sign-off tool `signoff`.
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The checkout must lie in a folder whose path is in lower case, because ngspice folds the path of the co-simulated sequencer to lower case.
 
-The converter runs at the typical corner and prints its codes with:
+The converter runs at the typical corner, on the extracted core, and prints its codes with:
 
 ```
 make convert-tt
 ```
 
-The tests pass with:
+The tests pass with the command below, which first builds the cells, the layouts and the sequencer, and installs pytest into a virtual environment under `build/`:
 
 ```
 make test
 ```
+
+Runs outside CI, whose results are recorded in the design notes, are `make strike-sweep`, `make offset-64`, `make crossings` and `make layout-png`.
 
 ## Layout of the tree
 
@@ -66,7 +69,7 @@ The table below gives the folders.
 
 | Folder | Content |
 |---|---|
-| cells/ | one xschem schematic for each analog cell |
+| cells/ | one xschem schematic for each analog cell, and a Magic script for each drawn cell |
 | netlist/ | the converter above the cells, and the sequencer's co-simulation netlist |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks of the benches |
