@@ -249,14 +249,13 @@ C {devices/lab_pin.sym} 1880 1000 0 0 {name=l144 lab=vg}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l145 lab=cap_bot}
 C {devices/lab_pin.sym} 1920 1000 0 1 {name=l146 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=Mpass L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=Mpass L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 1 {name=l147 lab=cap_top}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l148 lab=gate_p}
 C {devices/lab_pin.sym} 2220 1030 0 1 {name=l149 lab=vg}
 C {devices/lab_pin.sym} 2220 1000 0 1 {name=l150 lab=cap_top}
-T {n-well on cap_top. W = 8 returns vg to cap_top within about
-0.2 ns after a strike in track, so the kick into the bottom
-plates has gone before the sampling instant.} 2220 1050 0 0 0.2 0.2 {}
+T {n-well on cap_top. W = 2 lets vg outrun cap_top at turn-on,
+so Mgate_up cannot switch Mpass off half way.} 2220 1050 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1000 0 0 {name=Mgate_up L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 970 0 1 {name=l151 lab=cap_top}

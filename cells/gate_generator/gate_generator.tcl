@@ -187,7 +187,7 @@ proc rise {net x y half_width} {
 set wells {
     {cap_top pfet {
         {xmgate_up    0.5  0.5  1  gate_p      cap_top     vg}
-        {xmpass       4    0.15 2  cap_top     vg          gate_p}
+        {xmpass       2    0.15 1  cap_top     vg          gate_p}
     }}
     {vss nfet {
         {xmcascode    CASCODE 0.5 CASCODE_NF pull_mid vg   vdd}
