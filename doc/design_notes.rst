@@ -197,6 +197,34 @@ Paths in lower case.
    ngspice folds the d_cosim model's path to lower case, so a project folder with an upper-case letter in its path loses the sequencer, and every output stays at zero.
    The benches must run from a folder whose path is in lower case.
 
+2.8 Whole range, device stress and strikes
+------------------------------------------
+
+Top code one LSB low.
+   With the eight DC inputs now at the centres of codes 1023, 0, 862, 139, 733, 291, 612 and 470, the converter at tt gives every code exactly but the first, which reads 1022 instead of 1023, on the schematic core and on the extracted one alike (error 1 LSB against the 3 LSB row).
+   A run that saved the top plate shows the cause: at the bit 0 decision of that frame the top plate sits 0.89 mV below vcm, and the comparator decides it above.
+   The calibration sets the flip level in the first decision after a sample, while the bit 0 decision follows nine decisions with the top plate up to 0.7 V from vcm, and the flip level then lies about 0.5 mV lower.
+   The trim search also truncates rather than rounds its last bit, so the residual after trim is positive in every sample (0.025 to 0.35 mV at tt over 16 samples).
+   Not mended yet, and listed in ``signoff/pending``.
+
+Oxide stress at track start.
+   The track bench reports gate-oxide voltages of 2.17 to 2.31 V and conducting Vds up to 1.88 V (schematic, tt and tt at 1.62 V and -40 C).
+   A run with the top plate and the MSB plate saved shows the cause.
+   When track starts with the array at mid-code and vin at 1.5 V, the plates at 0 V charge toward vin within a few ns and lift the top plate by about 1 V, faster than the top-plate switch can hold it.
+   The MSB plate, already at vin, floats until vg has boosted past vin plus a threshold, so it follows the top plate up to 2.27 V, and its ground switch sees that across its oxide.
+   The conducting Vds of 1.82 V comes from the same plate at the frame start, where the DAC goes to mid-code at the edge that closes the top-plate switch: the plate floats during its break-before-make gap while the top plate is pulled back to vcm, falls to -0.36 V, and the reference switch then closes across 1.86 V.
+   Attempt 1: a top-plate switch of 4 um instead of 1 um brought the oxide figure only to 2.18 V.
+   Attempt 2: an 8 um bootstrap PMOS (tried for strike hardening) raised the oxide figure to 3.28 V at 1.62 V and 4.14 V at 1.8 V, and was taken back.
+   A cure needs the track start and the DAC reset sequenced apart from the top-plate switch, which changes the frame and goes to review first.
+   The rule stays unmet and listed in ``signoff/pending``.
+
+Strike on vg just before the sampling instant.
+   The strike sweep (``make strike-sweep``, 250 fC, extracted cells, 16 instants a node) found sgate robust at every instant at tt.
+   vg corrupts the code when struck 2 ns before the sampling instant (7 LSB) and at the sampling instant (5 LSB), and at no other instant.
+   A strike lifts vg while it is high in track, the input switches' gate capacitance kicks the bottom plates and vin, and the disturbance decays through vin's 1 kOhm source in about 3 ns, so it is still there when the top plate opens.
+   The spike on vg decays through the bootstrap PMOS into the boost capacitor, so its area is about the strike charge times that device's resistance, and a wider bootstrap PMOS is the direct cure; the 8 um device raised the oxide stress (above) and was taken back.
+   Both instants are among the eight vg strikes of the binding bench.
+
 3. Run times
 ============
 

@@ -9,11 +9,12 @@ import sys
 # Rising edges lie at whole periods and decisions at the half periods from 2.5
 # on. sample falls at 1.5 (the sampling instant) and track at 2.0, when the
 # input switches open. The first eight strikes hit sgate and the last eight vg.
+# The sweep over one frame found vg weakest 2 ns before the sampling instant.
 STRIKES = [
     ("sgate",  1.5,  -2), ("sgate",  1.5,   0), ("sgate",  1.5,   1), ("sgate",  1.5,   3),
     ("sgate",  2.5,   1), ("sgate",  3.0,   1), ("sgate",  0.0,   1), ("sgate", 11.5,  -1),
-    ("vg",     1.5,   0), ("vg",     2.0,  -2), ("vg",     2.0,   0), ("vg",     2.0,   1),
-    ("vg",     2.0,   3), ("vg",     2.5,   1), ("vg",     3.0,   1), ("vg",     0.5,   1),
+    ("vg",     1.5,  -2), ("vg",     1.5,   0), ("vg",     2.0,  -2), ("vg",     2.0,   0),
+    ("vg",     2.0,   1), ("vg",     2.5,   1), ("vg",     3.0,   1), ("vg",     0.5,   1),
 ]
 
 # Sweep over one frame, outside CI: the sampling instant and track release with
