@@ -3,8 +3,11 @@
 // ==============================================================================
 
 // Unit and precision are kept equal because the Icarus shim scales its time
-// steps by one of them only.
-`timescale 1ps / 1ps
+// steps by one of them only. A 1 ns tick lets the shim pass the sub-ns steps
+// that ngspice takes back after an event, which at 1 ps it reports as time
+// reversals, and so voids the run. Every ordering comes from a clock edge
+// 833 ns away, so the 1 ns grid moves no decision.
+`timescale 1ns / 1ns
 
 module isard_sequencer_cosim (
     input  wire [2:0]  stimulus,
