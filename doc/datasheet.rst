@@ -15,6 +15,7 @@ The opening of that NMOS is the sampling instant.
 A StrongARM latch with a pfet_01v8_lvt input pair compares the top plate with vcm, and an 8-bit complementary capacitive array on its latch nodes trims its offset.
 The sequencer calibrates the trim after reset, through the same sampling sequence as a conversion, so the top-plate switch's charge injection is trimmed out together with the comparator offset.
 Every device is a 1.8 V device and no block draws static bias current.
+The comparator, trim array, gate generator and sample driver are drawn, and every converter bench simulates their extracted netlists; the bit switches and the capacitor array are simulated as schematics with estimated wire loads.
 
 Each analog block is described in its own section: the input network (gate generator, bit switch, sample driver, capacitor array), the comparator and trim array, the sequencer and its flow.
 
@@ -70,74 +71,41 @@ cal_done rises on the 51st rising clock edge after reset release, and the first 
 4. Results
 ==========
 
-The table below gives the rows with their figures from one whole ``signoff run signoff/isard_adc.toml`` on the schematics (no layout is drawn yet), which ended SIGNOFF OPEN with only the model rows open.
+The table below gives each row with its figure from one whole ``.ci/run`` on a clean clone (``signoff run signoff/isard_adc.toml`` and the four cell configurations), and says whether the figure comes from the extracted core or a schematic.
+"Extracted core" means the four drawn cells extracted, with the bit switches and the capacitor array as schematics.
 Rows not met or not built yet are listed in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
+RESULTS_TABLE
 
-   * - Row
-     - Limit
-     - Figure
-     - Run (schematic)
-   * - dc_error_typical, dc_error
-     - at most 3 LSB
-     - 0 LSB at tt, ss_cold, ss_hot and ff_hot
-     - convert
-   * - calibration_cycles
-     - at most 64 cycles
-     - 51 cycles at every corner
-     - convert
-   * - strike_250fc
-     - at least 14 of 16 codes
-     - 16 at tt and at ss_hot
-     - strike, qstrike 250 fC
-   * - strike_500fc (stretch)
-     - at least 14 of 16 codes
-     - 16 at tt and at ss_hot
-     - strike, qstrike 500 fC
-   * - power
-     - under 12 uW
-     - 3.31 uW (1.80 analog, 1.51 sequencer)
-     - power, tt
-   * - offset_trimmed
-     - at most 2 mV
-     - 0.425 mV worst of 64 samples (0.275 at tt)
-     - trim, 16 mismatch samples at each corner
-   * - offset_untrimmed (reported)
-     - none
-     - 1.25 to 18.75 mV, sigma 7.8 to 9.5 mV
-     - trim, 16 mismatch samples at each corner
-   * - input_switch_on
-     - at most 0.5 LSB
-     - 0.0005 LSB worst, at ss_cold
-     - track at 1.62 V and -40 C, tt, ss_cold and ff_hot
-   * - gate_startup
-     - at most 12 cycles
-     - 1.33 cycles worst, at ss_hot
-     - track, every corner
-   * - trim_step (own row)
-     - at most 1 mV
-     - 0.49 mV worst, at ff_hot
-     - trim_span, every corner
-   * - trim_range (own row)
-     - at least 25 mV
-     - 30.6 mV worst, at ss_cold
-     - trim_span, every corner
-   * - logic_bench, logic_reset
-     - 0
-     - 0 failures, 0 unknown outputs
-     - logic
-   * - flow_violations, setup and hold slack
-     - 0, at least 0 ns
-     - 0 violations, 80.458 ns setup, 0.122 ns hold
-     - flow
-   * - sndr, model_agreement
-     - 55 dB, 1 LSB
-     - not built
-     - model
+5. Strikes
+==========
 
-5. Open items
-=============
+Each hardened node is struck eight times with a double-exponential current (rise 5 ps, decay 100 ps) during conversion, with the input at 100.5 LSB.
+sgate is struck at 2 ns before, at, 1 ns and 3 ns after the sampling instant, just after a decision edge, a DAC update and the frame start, and just before the last decision.
+vg is struck at 2 ns before and at the sampling instant, around the release of track (2 ns before, at and 1 ns after), just after a decision edge and a DAC update, and while it is high in track.
+The table below gives the result per node.
 
-Rows not met yet and parts not built yet are listed in ``signoff/pending``, which CI prints.
+STRIKE_TABLE
+
+A strike on vg in the last few ns before the sampling instant kicks the bottom plates through the input switches' gates, and the kick has not decayed through vin's 1 kOhm source when the top plate opens (design notes, section 3).
+
+6. Layout
+=========
+
+The four drawn cells are shown below, each with its size in um.
+
+.. image:: figures/layout_comparator.png
+.. image:: figures/layout_trim_array.png
+.. image:: figures/layout_gate_generator.png
+.. image:: figures/layout_sample_driver.png
+
+Each has its own configuration of kind analog with one row on the block alone, and passes zero DRC errors in KLayout and Magic, LVS and capacitance extraction.
+
+CELL_TABLE
+
+7. Known limits and open items
+==============================
+
+The items below are open, and each stands in ``signoff/pending``, which CI prints.
+
+OPEN_LIST

@@ -225,7 +225,50 @@ Strike on vg just before the sampling instant.
    The spike on vg decays through the bootstrap PMOS into the boost capacitor, so its area is about the strike charge times that device's resistance, and a wider bootstrap PMOS is the direct cure; the 8 um device raised the oxide stress (above) and was taken back.
    Both instants are among the eight vg strikes of the binding bench.
 
-3. Run times
+3. Strike sweep
+===============
+
+``make strike-sweep`` struck sgate and vg with 250 fC at 16 instants each over one frame, with the input at 100.5 LSB, on the extracted cells (four decks of eight strikes a corner).
+The table below gives each node's instants in clock periods from the frame start and the code error in LSB.
+The ss_hot runs logged time-reversal messages of the co-simulation (before the sequencer moved to a 1 ns tick), so ``signoff sim`` gave them no figure, and their codes were read from their waveforms with the strike post.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Instants
+     - tt
+     - ss_hot
+   * - sgate
+     - 1.5 at -5, -2, 0, +1, +3 and +10 ns; 0, 0.5, 1, 2, 2.5, 3, 6.5, 7, 11 and 11.5 at +1 ns
+     - 0 at every instant
+     - 0 at every instant
+   * - vg
+     - 1.5 at -2 ns
+     - 7
+     - 3
+   * - vg
+     - 1.5 at 0 ns
+     - 5
+     - 2
+   * - vg
+     - 1.5 at +2 ns; 2.0 at -2, 0, +1, +3 and +10 ns; 0, 0.5, 2.5, 3, 6.5, 7, 11 and 11.5 at +1 ns
+     - 0
+     - 0
+
+vg is weakest in the last few ns before the sampling instant, so the binding strike bench strikes it at 2 ns before and at the sampling instant, and also at the release of track, a decision edge, a DAC update and both of its levels.
+With an 8 um bootstrap PMOS (a hardening attempt that was taken back, section 2.8) a tt run of eight vg strikes gave 6, 7, 7, 6 and 2 LSB at 5, 2 and 1 ns before, at and 1 ns after the sampling instant, so the wider device did not help.
+sgate held at every instant at both corners.
+
+4. Corner crossings
+===================
+
+``make crossings`` runs the blocks' shortest benches at the crossings of the specification's ranges: ss at 1.62 V and -40 C (the ss_cold corner), ff at 1.62 V and 105 C (ff_low_supply), ss with resistors and capacitors low at 1.62 V and 105 C (ss_passives_low), and ff with them high at 1.98 V and 105 C (ff_passives_high).
+The table below gives what was run; the converter bench at ss_cold is the CI run's.
+
+CROSSINGS_TABLE
+
+5. Run times
 ============
 
 CPU time of one run of each bench, measured with ``signoff sim`` on the schematic at tt unless a corner is named, is given below.
