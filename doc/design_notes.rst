@@ -266,7 +266,40 @@ sgate held at every instant at both corners.
 ``make crossings`` runs the blocks' shortest benches at the crossings of the specification's ranges: ss at 1.62 V and -40 C (the ss_cold corner), ff at 1.62 V and 105 C (ff_low_supply), ss with resistors and capacitors low at 1.62 V and 105 C (ss_passives_low), and ff with them high at 1.98 V and 105 C (ff_passives_high).
 The table below gives what was run; the converter bench at ss_cold is the CI run's.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - convert (error, extracted core)
+     - 0 LSB, all eight codes exact, 51 cycles
+     - not measured: the run logged time-reversal messages of the co-simulation (1 ps tick, before the change to 1 ns), and was not repeated
+     - not run
+   * - track (input error, start-up)
+     - 0.00055 LSB at 1.62 V and -40 C, 0.20 LSB at 105 C; 1.33 cycles
+     - 0.00061 LSB; 1.34 cycles, and 49.3 cycles in the run at -40 C (no row there, cause not looked into)
+     - 0.00056 LSB; 1.33 cycles
+   * - track (largest oxide voltage, conducting Vds)
+     - 2.43 V, 2.32 V
+     - 2.29 V, 1.81 V
+     - 2.38 V, 1.93 V
+   * - trim_span (step, range)
+     - 0.466 mV, 58.1 mV
+     - 0.343 mV, 41.9 mV
+     - 0.564 mV, 70.6 mV
+   * - sample_driver_strike (sgate peak, 250 fC)
+     - 0.098 V
+     - 0.113 V
+     - 0.081 V
+   * - comparator decision at 0.5 LSB, code 128
+     - failed with the 47 kOhm-fed bench (flip level shift, section 2.5), not repeated
+     - as ff_low_supply
+     - 3 wrong decisions of ten with both inputs fed through 1 kOhm: the flip level at code 128 lies more than 0.5 LSB away there
+
+The ss_cold blocks were run in CI at that corner (``convert``, ``track``, ``trim``, ``trim_span``, and the cell configurations).
+The comparator's wrong decisions at ff_passives_high come from its untrimmed flip level; the converter trims it, but the comparator's own row misses at that crossing, which stands in ``signoff/pending``, as do the runs not made.
 
 5. Run times
 ============
