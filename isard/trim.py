@@ -19,7 +19,7 @@ TRIM_BITS = 8
 
 # Search passes, each (start mV, step mV, decisions). A search takes its
 # narrow plan first and the wide one only when the offset lies outside it.
-TRIMMED = [(-2.4, 0.1, 48)]
+TRIMMED = [(-2.4, 0.2, 24)]
 TRIMMED_WIDE = [(-12.0, 1.0, 24), (-0.6, 0.05, 24)]
 FIXED_128 = [(-30.0, 2.5, 24)]
 FIXED_128_WIDE = [(-60.0, 2.5, 48)]
