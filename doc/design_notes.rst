@@ -164,6 +164,13 @@ Trim range that stops growing with the unit.
    The longer 10/2 um pair runs at a higher current density, which raises I/gm, and gave 39.4 mV at ss_cold and a step of 0.71 mV at ff_hot with the 0.42 um unit (``trim_span``, schematic with the bus estimate).
    The 0.6 um unit gave the same range, so the unit stays at 0.42 um.
 
+Untrimmed offset sigma raised again by the longer pair.
+   In the clean-clone CI run the trim bench on the extracted comparator and trim array gave an untrimmed offset of -18.75 to 18.75 mV at tt over 15 samples, a mean of 1.9 mV and a sigma of 9.1 mV, against 4.4 mV for the 20/1 um pair on the schematic.
+   The pair's area is the same, so the pair's own share is unchanged; the 10/2 um pair runs at a higher I/gm, which lowers its gain in the integration phase and lets the latch devices (1/0.35 um lvt PMOS and 0.84/0.15 um NMOS) count for more.
+   The A B B A pair row also gives lat_n two drain strips and a longer track against one strip on lat_p, which is a likely source of the mean.
+   The offset after trim still lies between -0.05 and 0.35 mV in those samples.
+   Larger latch devices are the next step, and the miss stands in ``signoff/pending``.
+
 Flip level shifted by the evaluation edge.
    With the 10/2 um pair the comparator bench, whose top plate is fed through 47 kOhm, decided every -0.5 LSB input as 1 at code 128.
    The larger pair kicks the floating top plate unlike the well-decoupled inn, which moves the flip level by about -1.5 to -2.2 mV.
@@ -201,7 +208,8 @@ Paths in lower case.
 ------------------------------------------
 
 Top code one LSB low.
-   With the eight DC inputs now at the centres of codes 1023, 0, 862, 139, 733, 291, 612 and 470, the converter at tt gives every code exactly but the first, which reads 1022 instead of 1023, on the schematic core and on the extracted one alike (error 1 LSB against the 3 LSB row).
+   With the eight DC inputs now at the centres of codes 1023, 0, 862, 139, 733, 291, 612 and 470, the converter at tt gave every code exactly but the first, which read 1022 instead of 1023, on the schematic core and on the extracted one alike (error 1 LSB against the 3 LSB row, runs with the 1 ps co-simulation tick and the first drawn trim array).
+   In the clean-clone CI run (extracted core, 1 ns tick) every code is exact at tt, ss_cold and ss_hot, and at ff_hot the first again reads 1022.
    A run that saved the top plate shows the cause: at the bit 0 decision of that frame the top plate sits 0.89 mV below vcm, and the comparator decides it above.
    The calibration sets the flip level in the first decision after a sample, while the bit 0 decision follows nine decisions with the top plate up to 0.7 V from vcm, and the flip level then lies about 0.5 mV lower.
    The trim search also truncates rather than rounds its last bit, so the residual after trim is positive in every sample (0.025 to 0.35 mV at tt over 16 samples).
