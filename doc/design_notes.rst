@@ -312,20 +312,21 @@ The comparator's wrong decisions at ff_passives_high come from its untrimmed fli
 5. Run times
 ============
 
-CPU time of one run of each bench, measured with ``signoff sim`` on the schematic at tt unless a corner is named, is given below.
+The CPU time of each converter bench on the extracted core was sampled every 15 s during the clean-clone CI run, with eight simulations running at once, and is given below.
+On this machine a run with eight others beside it takes about twice the CPU time of the same run alone (a schematic convert run took 6.6 minutes alone and 13 minutes with three others).
 
 ============== ================= ================================================
 Bench          CPU time (min)    Run
 ============== ================= ================================================
-convert        6.6               tt, one run of eight conversions
-strike         11.6              tt, 250 fC, seventeen frames
-power          6.4               tt, with OpenSTA for the sequencer
-trim           1.6               ff_hot, one mismatch sample (three ngspice runs)
-trim_span      1.8               ss_cold
-track          1.4               tt at 1.62 V and -40 C
-flow           2                 OpenROAD flow and two timing sessions
-logic          under 1           Icarus benches
+convert        24 to 26          each corner, eight conversions, 152 cycles
+strike         42 to 48          each corner and charge, seventeen frames
+power          23                tt, with OpenSTA for the sequencer
+trim           5.4 a sample      trimmed pass 3.5 min (48 decisions), code 128 pass 2.5 min
 ============== ================= ================================================
 
-One whole run of ``.ci/run`` on a clean clone, with an empty home folder and the 8 cores of this machine, took 27 minutes of wall time and 207 CPU minutes; a later run of the same benches, after a clean-up of the measurement scripts and logic benches only, took 24 minutes and 178 CPU minutes.
-Both ``signoff run`` results ended SIGNOFF OPEN, with the two model rows as the only failing items.
+The track, trim_span, flow and logic benches and the four cell configurations take a few minutes each, and were not sampled.
+The trimmed pass now takes 24 decisions, which removes about a fifth of a sample's time; that change was made after the sampled run.
+The figures give about 750 CPU minutes for ``signoff run signoff/isard_adc.toml`` with its two planted faults, about 95 minutes on 8 cores, against the 30 minutes aimed at.
+The strike bench's four runs alone take 180 CPU minutes, because the row needs sixteen struck frames, and the 64 trim samples take about 350.
+A whole ``.ci/run`` on a clean clone with an empty home folder was started on the final design but had not finished when these notes were written, so its wall time is not recorded here.
+Earlier runs on the schematics took 22 to 27 minutes of wall time.
