@@ -75,7 +75,86 @@ The table below gives each row with its figure from one whole ``.ci/run`` on a c
 "Extracted core" means the four drawn cells extracted, with the bit switches and the capacitor array as schematics.
 Rows not met or not built yet are listed in ``signoff/pending``.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+     - View
+   * - dc_error_typical, dc_error
+     - at most 3 LSB
+     - 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_hot (code 1023 reads 1022)
+     - convert, clean-clone CI run
+     - extracted core
+   * - calibration_cycles
+     - at most 64 cycles
+     - 51 at every corner
+     - convert, clean-clone CI run
+     - extracted core
+   * - strike_250fc
+     - at least 14 of 16 codes
+     - 14 at tt and at ss_hot
+     - strike, 250 fC, clean-clone CI run
+     - extracted core
+   * - strike_500fc (stretch)
+     - at least 14 of 16 codes
+     - 14 at tt and at ss_hot
+     - strike, 500 fC, clean-clone CI run
+     - extracted core
+   * - power
+     - under 12 uW
+     - 3.97 uW (2.46 analog, 1.51 sequencer)
+     - power, tt, clean-clone CI run
+     - extracted core, sequencer from OpenSTA
+   * - offset_trimmed
+     - at most 2 mV
+     - -0.05 to 0.35 mV over 15 samples at tt; other corners not finished when this sheet was written
+     - trim, clean-clone CI run
+     - extracted comparator and trim array
+   * - offset_untrimmed (reported)
+     - none
+     - -18.75 to 18.75 mV at tt, mean 1.9 mV, sigma 9.1 mV (15 samples)
+     - trim, clean-clone CI run
+     - extracted comparator and trim array
+   * - input_switch_on
+     - at most 0.5 LSB
+     - 0.00006 LSB at tt (1.62 V, -40 C)
+     - track, ``signoff sim`` at tt
+     - extracted gate generator, schematic bit switches
+   * - gate_startup
+     - at most 12 cycles
+     - 1.33 cycles at tt
+     - track, ``signoff sim`` at tt
+     - extracted gate generator, schematic bit switches
+   * - trim_step (own row)
+     - at most 1 mV
+     - 0.71 mV at ff_hot (schematic with bus estimate), 0.47 to 0.56 mV at the ff crossings (extracted)
+     - trim_span, ``signoff sim``
+     - as named
+   * - trim_range (own row)
+     - at least 25 mV
+     - 39.4 mV at ss_cold (schematic with bus estimate), 41.9 mV at ss_passives_low (extracted)
+     - trim_span, ``signoff sim``
+     - as named
+   * - logic_bench, logic_reset
+     - 0
+     - 0 failures, 0 unknown outputs
+     - logic (``make test``)
+     - RTL in Icarus
+   * - flow_violations, setup and hold slack
+     - 0, at least 0 ns
+     - 0 violations, 80.458 ns setup, 0.122 ns hold, from the earlier landing; the sequencer RTL is unchanged since
+     - flow
+     - routed sequencer
+   * - sndr, model_agreement
+     - 55 dB, 1 LSB
+     - not built
+     - model
+     - model
+
+The clean-clone CI run had not finished its trim, trim_span and track benches when this sheet was written, so those rows quote the ``signoff sim`` runs named.
 
 5. Strikes
 ==========
@@ -85,7 +164,32 @@ sgate is struck at 2 ns before, at, 1 ns and 3 ns after the sampling instant, ju
 vg is struck at 2 ns before and at the sampling instant, around the release of track (2 ns before, at and 1 ns after), just after a decision edge and a DAC update, and while it is high in track.
 The table below gives the result per node.
 
-STRIKE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and charge
+     - Good codes of 16
+     - Worst error on sgate (LSB)
+     - Worst error on vg (LSB)
+   * - tt, 250 fC
+     - 14
+     - 0
+     - 7
+   * - ss_hot, 250 fC
+     - 14
+     - 0
+     - 3
+   * - tt, 500 fC
+     - 14
+     - 0
+     - 13
+   * - ss_hot, 500 fC
+     - 14
+     - 0
+     - 5
+
+These figures come from the clean-clone CI run on the extracted core.
+The two corrupted codes in every run are the vg strikes at 2 ns before and at the sampling instant.
 
 A strike on vg in the last few ns before the sampling instant kicks the bottom plates through the input switches' gates, and the kick has not decayed through vin's 1 kOhm source when the top plate opens (design notes, section 3).
 
@@ -101,11 +205,52 @@ The four drawn cells are shown below, each with its size in um.
 
 Each has its own configuration of kind analog with one row on the block alone, and passes zero DRC errors in KLayout and Magic, LVS and capacitance extraction.
 
-CELL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comparator
+     - 18.0 x 30.0
+     - decision time at 0.5 LSB, at most 100 ns
+     - 32.4 ns
+     - 71.6 ns
+     - 21.8 ns
+   * - trim_array
+     - 66.8 x 78.5
+     - imbalance at code 128, at most 0.5 units
+     - 0.091
+     - 0.117
+     - 0.101
+   * - gate_generator
+     - 135.8 x 108.1
+     - boost ratio at vin 1.5 V, at least 0.9
+     - 0.924
+     - 0.925
+     - 0.920
+   * - sample_driver
+     - 34.05 x 15.2
+     - sgate peak under 250 fC, at most 0.3 V
+     - 0.081 V
+     - 0.080 V
+     - 0.086 V
+
+The comparator and gate generator figures come from the clean-clone CI run, the others from ``signoff run`` of each cell's configuration; all are on the extracted cells.
 
 7. Known limits and open items
 ==============================
 
 The items below are open, and each stands in ``signoff/pending``, which CI prints.
 
-OPEN_LIST
+- The Python model (SNDR, model agreement, the tracking term and its HD2) and its planted fault are not built.
+- Device stress: gate oxide up to 2.31 V and conducting Vds up to 1.88 V in the track bench, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
+- The top code reads one LSB low at ff_hot.
+- The untrimmed offset sigma is 9.1 mV at tt against the 6 mV budget; the trim covers it and the trimmed offset meets its row.
+- A strike on vg in the last few ns before the sampling instant corrupts the code by up to 7 LSB at 250 fC, so the strike rows are met with no margin (14 of 16).
+- At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
+- The 64-sample offset run outside CI has not been run.
+- CI takes about 95 minutes on 8 cores, against the 30 minutes aimed at.

@@ -328,5 +328,5 @@ The track, trim_span, flow and logic benches and the four cell configurations ta
 The trimmed pass now takes 24 decisions, which removes about a fifth of a sample's time; that change was made after the sampled run.
 The figures give about 750 CPU minutes for ``signoff run signoff/isard_adc.toml`` with its two planted faults, about 95 minutes on 8 cores, against the 30 minutes aimed at.
 The strike bench's four runs alone take 180 CPU minutes, because the row needs sixteen struck frames, and the 64 trim samples take about 350.
-A whole ``.ci/run`` on a clean clone with an empty home folder was started on the final design but had not finished when these notes were written, so its wall time is not recorded here.
+A whole ``.ci/run`` on a clean clone with an empty home folder was started on the design before the last two bench changes (longer time-outs and the shorter trimmed pass) and had not finished when these notes were written, so its wall time is not recorded here.
 Earlier runs on the schematics took 22 to 27 minutes of wall time.
