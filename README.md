@@ -21,26 +21,23 @@ Every device is a 1.8 V device and no block draws static bias current.
 
 ## Results
 
-The table below gives the rows with their figures from one whole `signoff run signoff/isard_adc.toml` on the schematics (no layout is drawn yet), which ended SIGNOFF OPEN with only the model rows open.
+The table below gives the main figures; the datasheet (section 4) gives each row with its run and view in full.
+"Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
 Rows not met or not built yet are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Run (schematic) |
-|---|---|---|---|
-| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold, ss_hot and ff_hot | convert |
-| calibration_cycles | at most 64 cycles | 51 cycles at every corner | convert |
-| strike_250fc | at least 14 of 16 codes | 16 at tt and at ss_hot | strike, qstrike 250 fC |
-| strike_500fc (stretch) | at least 14 of 16 codes | 16 at tt and at ss_hot | strike, qstrike 500 fC |
-| power | under 12 uW | 3.31 uW (1.80 analog, 1.51 sequencer) | power, tt |
-| offset_trimmed | at most 2 mV | 0.425 mV worst of 64 samples (0.275 at tt) | trim, 16 mismatch samples at each corner |
-| offset_untrimmed (reported) | none | 1.25 to 18.75 mV, sigma 7.8 to 9.5 mV | trim, 16 mismatch samples at each corner |
-| input_switch_on | at most 0.5 LSB | 0.0005 LSB worst, at ss_cold | track at 1.62 V and -40 C, tt, ss_cold and ff_hot |
-| gate_startup | at most 12 cycles | 1.33 cycles worst, at ss_hot | track, every corner |
-| trim_step (own row) | at most 1 mV | 0.49 mV worst, at ff_hot | trim_span, every corner |
-| trim_range (own row) | at least 25 mV | 30.6 mV worst, at ss_cold | trim_span, every corner |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
-| flow_violations, setup and hold slack | 0, at least 0 ns | 0 violations, 80.458 ns setup, 0.122 ns hold | flow |
-| sndr, model_agreement | 55 dB, 1 LSB | not built | model |
-
+| Row | Limit | Figure | Run | View |
+|---|---|---|---|---|
+| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold, ss_hot; 1 LSB at ff_hot | convert, clean-clone CI run | extracted core |
+| calibration_cycles | at most 64 cycles | 51 at every corner | convert, clean-clone CI run | extracted core |
+| strike_250fc | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
+| strike_500fc (stretch) | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
+| power | under 12 uW | 3.97 uW (2.46 analog, 1.51 sequencer) | power, tt, clean-clone CI run | extracted core |
+| offset_trimmed | at most 2 mV | -0.05 to 0.35 mV, 15 samples at tt | trim, clean-clone CI run | extracted comparator and trim array |
+| offset_untrimmed (reported) | none | sigma 9.1 mV at tt | trim, clean-clone CI run | extracted comparator and trim array |
+| input_switch_on | at most 0.5 LSB | 0.00006 LSB at tt, 1.62 V, -40 C | track, `signoff sim` | extracted gate generator |
+| trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.71 mV at ff_hot, 39.4 mV at ss_cold | trim_span, `signoff sim` | schematic with bus estimate |
+| cell rows | see the datasheet, section 6 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
+| sndr, model_agreement | 55 dB, 1 LSB | not built | model | model |
 
 ## Setting up
 
