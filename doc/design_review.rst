@@ -118,7 +118,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
      - medium
-     - A 12 fF bus estimate went on each latch node of the trim array's schematic before resizing. The input pair grew to 10/2 um (sigma from the pair 3.4 mV) and the range rose to 39.4 mV at ss_cold with the estimate.
+     - A 12 fF bus estimate went on each latch node of the trim array's schematic before resizing. The input pair grew to 10/2 um (sigma from the pair 3.4 mV) and the range rose to 39.4 mV at ss_cold with the estimate. The drawn, interleaved array carries about 20 fF a node.
      - ``trim_span`` and the 16-sample ``trim`` row at every corner in CI, ``make offset-64`` outside CI, both on the extracted comparator and trim array.
    * - P1
      - Only the capacitor array carried wire estimates, so the nets between cells and the schematic cells ran without wiring.
@@ -144,7 +144,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - The untrimmed offset sigma was 7.8 to 9.5 mV against the 6 mV budget.
      - high
      - Input pair from 4 to 20 um2 a device, as L4.
-     - The 16-sample ``trim`` row at every corner, ``make offset-64``.
+     - The 16-sample ``trim`` row at every corner: 9.1 mV of sigma at tt on the extracted cells in the clean-clone CI run, still above the budget, because the longer pair lets the latch devices count for more. Listed in ``signoff/pending``; ``make offset-64`` is in place and not run yet.
    * - P6
      - The blocks had not been run at the crossings of the specification's ranges.
      - medium
