@@ -116,42 +116,31 @@ node carries about 20 fF of wiring (extracted).
 4. Results
 ==========
 
-The figures below come from the schematic netlists at each corner, without
-mismatch. comparator is the bench with the comparator and trim array at code
-128, a 600 kHz clock and inputs of +-0.5 LSB (0.73 mV) around vcm after steps of
-0.6 V. decision is the worst delay from the falling clk edge to out at
-+-0.5 LSB, errors counts wrong decisions of ten, and energy is the supply
-energy per clock cycle with one decision, leakage included. comparator_noise
-is an estimate from .noise, since ngspice has no periodic noise analysis: the
-input-referred density in the integration phase is weighted by the
-integrate-and-dump response of the measured integration time (t_int). trim_step finds the input level at which
-out flips by bisection at codes 128, 129, 0 and 255 and gives the step and the
-span relative to code 128.
+The comparator's own configuration times decisions at +-0.5 LSB (0.73 mV) from its flip level, after steps of 0.6 V, with the trim array's schematic at code 128 as its load and both inputs fed through 1 kOhm. The figures below are on the extracted comparator, from the clean-clone CI run.
 
-=========== =========== ====== ====== ======= ======= ======= ======= ======= =======
-Corner      decision    errors energy noise   t_int   offset  step    span lo span hi
-            ns                 pJ     mV rms  ns      mV      mV      mV      mV
-=========== =========== ====== ====== ======= ======= ======= ======= ======= =======
-tt          27.7        0      1.72   0.089   17.5    -0.21   0.336   -43.2   42.6
-ss_cold     55.3        0      1.27   0.056   45.4    -0.10   0.227   -30.1   29.7
-ss_hot      49.2        0      1.50   0.101   29.0    -0.26   0.305   -39.1   38.4
-ff_hot      18.7        0      5.30   0.141   7.9     -0.32   0.445   -58.4   57.5
-=========== =========== ====== ====== ======= ======= ======= ======= ======= =======
+=========== =========== ======
+Corner      decision ns errors
+=========== =========== ======
+tt          32.4        0
+ss_cold     71.6        0
+ff_hot      21.8        0
+=========== =========== ======
 
-offset is the flip level at code 128 without mismatch. Its cause has not been
-isolated by a run, and the likely one is the kick of the evaluation edge on
-the unequal source impedances of inp and inn. Raising the code raises the
-flip level at every corner, as the sign rule of the trim requires. The
-budgets are met: decision within 100 ns at ss_cold and ss_hot, noise at most
-0.3 mV rms at ff_hot, step at most 1 mV at ff_hot, and span at least 25 mV
-each way at ss_cold.
+The trim figures below come from ``trim_span`` (comparator, trim array and sample driver with the sequencer), run with ``signoff sim``.
+
+================= ========= ========= ===============================================
+Corner            step mV   range mV  view
+================= ========= ========= ===============================================
+ss_cold           0.319     39.4      schematic, 12 fF bus estimate on each node
+ff_hot            0.711     86.9      schematic, 12 fF bus estimate on each node
+ff_low_supply     0.466     58.1      extracted comparator and trim array
+ss_passives_low   0.343     41.9      extracted comparator and trim array
+ff_passives_high  0.564     70.6      extracted comparator and trim array
+================= ========= ========= ===============================================
+
+The evaluation edge kicks the floating top plate unlike the decoupled inn, which moves the flip level at code 128 by about -1.5 to -2.2 mV with the 10/2 um pair. The calibration trims it out with the mismatch offset.
 
 5. Limits and open points
 =========================
 
-No mismatch samples have been run, so the untrimmed offset sigma (budget
-6 mV) is not yet known. The energy per decision is above the comparator's
-0.4 uW share of the power budget: ten decisions a frame take about 0.86 uW at
-tt. Most of it charges the trim load on the integration nodes to vdd after
-the decision. At ff_hot the logic-size pfet_01v8 devices at 0.15 um leak about
-1 uA, which raises the energy per cycle to 5.3 pJ.
+The untrimmed offset sigma is 9.1 mV at tt over 15 samples on the extracted cells, against the 6 mV budget, because the longer pair lets the latch devices count for more; larger latch devices are the next step. At ff, 1.98 V and 105 C with the passives high, the untrimmed flip level at code 128 lies more than 0.5 LSB from zero, so the decision bench makes wrong decisions there. The energy per decision is above the comparator's 0.4 uW share of the power budget, because most of it charges the trim load on the integration nodes to vdd after each decision.
