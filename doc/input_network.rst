@@ -83,8 +83,8 @@ The main devices and the reason for each size are listed below.
 ================ ================ ==========================================
 Device           Size (W/L, um)   Reason
 ================ ================ ==========================================
-Cboot            MIM 70 x 70      9.8 pF keeps vg - vin above 0.9 vdd with
-                                  about 0.5 pF on vg
+Cboot            MIM 80 x 80      12.8 pF keeps vg - vin above 0.9 vdd with
+                                  about 0.5 pF on vg and the drawn wiring
 Cpump, Cdivide   MIM 8 x 8, 3 x 3 boost of 0.94 vdd (ff_hot), below a full
                                   vdd to ease Mcharge gate stress
 Mcharge          2 / 0.15         refills Cboot within one clock half-cycle
