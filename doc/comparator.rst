@@ -143,4 +143,4 @@ The evaluation edge kicks the floating top plate unlike the decoupled inn, which
 5. Limits and open points
 =========================
 
-The untrimmed offset sigma is 9.1 mV at tt over 15 samples on the extracted cells, against the 6 mV budget, because the longer pair lets the latch devices count for more; larger latch devices are the next step. At ff, 1.98 V and 105 C with the passives high, the untrimmed flip level at code 128 lies more than 0.5 LSB from zero, so the decision bench makes wrong decisions there. The energy per decision is above the comparator's 0.4 uW share of the power budget, because most of it charges the trim load on the integration nodes to vdd after each decision.
+The untrimmed offset sigma is 8.8 mV at tt over 16 samples on the extracted cells, against the 6 mV budget, because the longer pair lets the latch devices count for more; larger latch devices are the next step. At ff, 1.98 V and 105 C with the passives high, the untrimmed flip level at code 128 lies more than 0.5 LSB from zero, so the decision bench makes wrong decisions there. The energy per decision is above the comparator's 0.4 uW share of the power budget, because most of it charges the trim load on the integration nodes to vdd after each decision.

@@ -110,12 +110,12 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - extracted core, sequencer from OpenSTA
    * - offset_trimmed
      - at most 2 mV
-     - -0.05 to 0.35 mV over 15 samples at tt; other corners not finished when this sheet was written
+     - -0.05 to 0.35 mV over 16 samples at tt, -0.05 to 0.15 mV at ss_cold (8 samples); ss_hot and ff_hot not finished when this sheet was written
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - offset_untrimmed (reported)
      - none
-     - -18.75 to 18.75 mV at tt, mean 1.9 mV, sigma 9.1 mV (15 samples)
+     - -18.75 to 18.75 mV at tt, mean 2.2 mV, sigma 8.8 mV (16 samples); sigma 4.4 mV at ss_cold (8 samples)
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - input_switch_on
@@ -249,7 +249,7 @@ The items below are open, and each stands in ``signoff/pending``, which CI print
 - The Python model (SNDR, model agreement, the tracking term and its HD2) and its planted fault are not built.
 - Device stress: gate oxide up to 2.31 V and conducting Vds up to 1.88 V in the track bench, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
 - The top code reads one LSB low at ff_hot.
-- The untrimmed offset sigma is 9.1 mV at tt against the 6 mV budget; the trim covers it and the trimmed offset meets its row.
+- The untrimmed offset sigma is 8.8 mV at tt against the 6 mV budget; the trim covers it and the trimmed offset meets its row.
 - A strike on vg in the last few ns before the sampling instant corrupts the code by up to 7 LSB at 250 fC, so the strike rows are met with no margin (14 of 16).
 - At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
 - The 64-sample offset run outside CI has not been run.

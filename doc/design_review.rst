@@ -144,7 +144,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - The untrimmed offset sigma was 7.8 to 9.5 mV against the 6 mV budget.
      - high
      - Input pair from 4 to 20 um2 a device, as L4.
-     - The 16-sample ``trim`` row at every corner: 9.1 mV of sigma at tt on the extracted cells in the clean-clone CI run, still above the budget, because the longer pair lets the latch devices count for more. Listed in ``signoff/pending``; ``make offset-64`` is in place and not run yet.
+     - The 16-sample ``trim`` row at every corner: 8.8 mV of sigma at tt on the extracted cells in the clean-clone CI run, still above the budget, because the longer pair lets the latch devices count for more. Listed in ``signoff/pending``; ``make offset-64`` is in place and not run yet.
    * - P6
      - The blocks had not been run at the crossings of the specification's ranges.
      - medium
