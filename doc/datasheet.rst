@@ -110,12 +110,12 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - extracted core, sequencer from OpenSTA
    * - offset_trimmed
      - at most 2 mV
-     - -0.05 to 0.35 mV over 16 samples at tt, -0.05 to 0.15 mV at ss_cold (8 samples); ss_hot and ff_hot not finished when this sheet was written
+     - -0.05 to 0.35 mV over 16 samples at tt, -0.05 to 0.15 mV over 16 at ss_cold, -0.05 to 0.25 mV over the first 10 at ss_hot; the rest of ss_hot and ff_hot had not finished when this sheet was written
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - offset_untrimmed (reported)
      - none
-     - -18.75 to 18.75 mV at tt, mean 2.2 mV, sigma 8.8 mV (16 samples); sigma 4.4 mV at ss_cold (8 samples)
+     - -18.75 to 18.75 mV at tt, mean 2.2 mV, sigma 8.8 mV (16 samples); sigma 5.4 mV at ss_cold (16 samples), 6.5 mV at ss_hot (first 10 samples)
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - input_switch_on

@@ -168,7 +168,8 @@ Untrimmed offset sigma raised again by the longer pair.
    In the clean-clone CI run the trim bench on the extracted comparator and trim array gave an untrimmed offset of -18.75 to 18.75 mV at tt over 16 samples, a mean of 2.2 mV and a sigma of 8.8 mV, against 4.4 mV for the 20/1 um pair on the schematic.
    The pair's area is the same, so the pair's own share is unchanged; the 10/2 um pair runs at a higher I/gm, which lowers its gain in the integration phase and lets the latch devices (1/0.35 um lvt PMOS and 0.84/0.15 um NMOS) count for more.
    The A B B A pair row also gives lat_n two drain strips and a longer track against one strip on lat_p, which is a likely source of the mean.
-   The offset after trim still lies between -0.05 and 0.35 mV in those samples.
+   The sigma was 5.4 mV at ss_cold (16 samples) and 6.5 mV over the first 10 samples at ss_hot in the same run.
+   The offset after trim still lies between -0.05 and 0.35 mV in all those samples.
    Larger latch devices are the next step, and the miss stands in ``signoff/pending``.
 
 Flip level shifted by the evaluation edge.

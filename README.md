@@ -32,8 +32,8 @@ Rows not met or not built yet are listed in `signoff/pending`.
 | strike_250fc | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
 | strike_500fc (stretch) | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
 | power | under 12 uW | 3.97 uW (2.46 analog, 1.51 sequencer) | power, tt, clean-clone CI run | extracted core |
-| offset_trimmed | at most 2 mV | -0.05 to 0.35 mV, 16 samples at tt and 8 at ss_cold | trim, clean-clone CI run | extracted comparator and trim array |
-| offset_untrimmed (reported) | none | sigma 8.8 mV at tt, 4.4 mV at ss_cold (8 samples) | trim, clean-clone CI run | extracted comparator and trim array |
+| offset_trimmed | at most 2 mV | -0.05 to 0.35 mV at tt, ss_cold and the first 10 samples of ss_hot | trim, clean-clone CI run | extracted comparator and trim array |
+| offset_untrimmed (reported) | none | sigma 8.8 mV at tt, 5.4 mV at ss_cold, 6.5 mV at ss_hot (10 samples) | trim, clean-clone CI run | extracted comparator and trim array |
 | input_switch_on | at most 0.5 LSB | 0.00006 LSB at tt, 1.62 V, -40 C | track, `signoff sim` | extracted gate generator |
 | trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.71 mV at ff_hot, 39.4 mV at ss_cold | trim_span, `signoff sim` | schematic with bus estimate |
 | cell rows | see the datasheet, section 6 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
