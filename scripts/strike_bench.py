@@ -99,8 +99,8 @@ def sweep_deck(number):
     """Sweep deck 1 to SWEEP_DECKS: a share of each node's sweep, sgate first as in the bench."""
     strikes = []
     for node in ("sgate", "vg"):
-        half = len(SWEEP[node]) // SWEEP_DECKS
-        chosen = SWEEP[node][(number - 1) * half:number * half]
+        share = len(SWEEP[node]) // SWEEP_DECKS
+        chosen = SWEEP[node][(number - 1) * share:number * share]
         strikes += [(node, periods, offset) for periods, offset in chosen]
     return deck(strikes)
 
