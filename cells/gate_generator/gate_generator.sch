@@ -193,13 +193,16 @@ T {==============================================================
 Clock booster
 ==============================================================} -20 760 0 0 0.3 0.3 {}
 T {The booster is clocked by clk whenever track is low, from the supply
-ramp on, so Cboot is full before the first track phase.} -20 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cpump_a model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+ramp on, so Cboot is full before the first track phase. Cpump is
+10 x 10 um: the drawn boost nodes carry about 30 fF each, and at
+8 x 8 um Mcharge, lifted 1.6 V off its body, filled Cboot to only
+1.46 V by the first track phase at ss_cold.} -20 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cpump_a model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l121 lab=boost_a}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l122 lab=pump_a}
 T {Cdivide trims the boost below a full vdd (0.94 vdd at ff_hot),
 which lowers the Mcharge gate stress when cap_top has sagged.} 20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=Cpump_b model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=Cpump_b model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 970 0 1 {name=l123 lab=boost_b}
 C {devices/lab_pin.sym} 200 1030 0 1 {name=l124 lab=pump_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=Cdivide_a model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}

@@ -8,7 +8,7 @@
 
 set boot_side     80
 set load_side     12
-set pump_side     8
+set pump_side     10
 set divide_side   3
 set cascode_w     48
 set cascode_nf    8
