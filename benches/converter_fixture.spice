@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include converter_timing.spice
+.include decision_steps.spice
 
 * input through its source impedance
 rinput vin_source vin 1k

@@ -8,8 +8,6 @@ import subprocess
 
 from isard import measure
 
-NGSPICE_MINUTES = 25
-
 # clock of benches/converter_timing.spice, which every preamble includes
 PERIOD = 1 / 600e3
 CLOCK_START = 6e-6
@@ -48,11 +46,8 @@ def run(deck_text, folder, name):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired as error:
-        raise measure.MeasureError(f"{name}: ngspice timed out") from error
+    # the bench's own time limit in the sign-off configuration bounds the run
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(text)

@@ -9,17 +9,37 @@ from isard import benchdeck, measure
 
 PERIOD = benchdeck.PERIOD
 CLOCK_START = benchdeck.CLOCK_START
-# The staircase starts two cycles after the 51-cycle calibration that follows
-# the reset release at edge 3.3. A longer calibration fails the search.
+
+# The sequencer's decision cycles, as falling clock edges counted from the
+# first rising edge. After the reset release at edge 3.3 the calibration
+# decides at 7.5, 9.5, ... 53.5, each after a sample cycle, 24 decisions in its
+# 51 cycles; cal_done rises at edge 54, and each frame from edge 55 on decides
+# in its cycles 2 to 11.
 CALIBRATION_CYCLES = 51
-STAIRCASE_EDGE = 4 + CALIBRATION_CYCLES + 2
+CALIBRATION_DECISIONS = 24
+FIRST_CALIBRATION_DECISION = 7.5
+FIRST_FRAME_EDGE = 4 + CALIBRATION_CYCLES
+FRAME_DECISIONS = [1.5 + cycle for cycle in range(10)]
+
+# A staircase after the calibration starts two cycles into the first frame
+# and moves a level every cycle. One inside the calibration, for a fixed trim
+# code, starts at the first decision's cycle and holds each level for two
+# cycles, so that each level meets one decision.
+STAIRCASE_EDGE = FIRST_FRAME_EDGE + 2
 STAIRCASE_START = CLOCK_START + STAIRCASE_EDGE * PERIOD
-EDGE_MARGIN = 14
+EARLY_EDGE = int(FIRST_CALIBRATION_DECISION)
+EDGE_MARGIN = 3
 TRIM_BITS = 8
+
+# Breakpoints every 2 ns over the first 96 ns of each decision, which resolve
+# the latch from near balance to well below the 0.4 mV staircase step.
+MARK_STEP = 2e-9
+MARK_COUNT = 48
 
 # Search passes, each (start mV, step mV, decisions). A search takes its
 # narrow plan first and the wide one only when the offset lies outside it.
-TRIMMED = [(-2.4, 0.2, 24)]
+# A fixed-code pass of at most 24 decisions runs inside the calibration.
+TRIMMED = [(-2.2, 0.4, 12)]
 TRIMMED_WIDE = [(-12.0, 1.0, 24), (-0.6, 0.05, 24)]
 FIXED_128 = [(-30.0, 2.5, 24)]
 FIXED_128_WIDE = [(-60.0, 2.5, 48)]
@@ -34,18 +54,44 @@ SEQUENCER = 1
 FIXED = 1e13
 
 
-def deck(env, root, start, step, select, code, stop, path):
+def decision_edges(stop_edge):
+    """Falling clock edges, in periods from the first rising edge, at which the sequencer decides."""
+    edges = [FIRST_CALIBRATION_DECISION + 2 * index for index in range(CALIBRATION_DECISIONS)]
+    frame = FIRST_FRAME_EDGE
+    while frame < stop_edge:
+        edges += [frame + edge for edge in FRAME_DECISIONS]
+        frame += 12
+    return [edge for edge in edges if edge < stop_edge]
+
+
+def early(select, count):
+    """A fixed-code pass that fits the calibration's decisions runs inside it."""
+    return select == FIXED and count <= CALIBRATION_DECISIONS
+
+
+def stop_edge(select, count):
+    if early(select, count):
+        return EARLY_EDGE + 2 * count + 1
+    return STAIRCASE_EDGE + (12 * count + 9) // 10 + EDGE_MARGIN
+
+
+def deck(env, root, start, step, select, code, count, path):
     """Comparator, trim array, sample driver and sequencer on a 2.7 pF top plate."""
-    edges = STAIRCASE_EDGE + int(1.2 * max(count for _, _, count in PASSES)) + EDGE_MARGIN
+    first, hold = (EARLY_EDGE, 2) if early(select, count) else (STAIRCASE_EDGE, 1)
+    last = stop_edge(select, count)
     points = ["0 0", "{ramp} {vcm}"]
-    for edge in range(STAIRCASE_EDGE, edges):
+    for index in range((last - first) // hold + 1):
         # levels move 100 ns after a rising edge, clear of the logic's events
-        when = CLOCK_START + edge * PERIOD + 100e-9
-        index = edge - STAIRCASE_EDGE
+        when = CLOCK_START + (first + index * hold) * PERIOD + 100e-9
         level = "{vcm}" if index == 0 else f"{{vcm + 1m*(start + {index - 1}*step)}}"
         points.append(f"{when:.6e} {level}")
         points.append(f"{when + 2e-9:.6e} {{vcm + 1m*(start + {index}*step)}}")
     staircase = "\n+ ".join(" ".join(points[index:index + 4]) for index in range(0, len(points), 4))
+    marks = ["0 0"]
+    for edge in decision_edges(last):
+        falling = CLOCK_START + edge * PERIOD
+        marks += [f"{falling + index * MARK_STEP:.7e} 0" for index in range(MARK_COUNT + 1)]
+    markers = "\n+ ".join(" ".join(marks[index:index + 7]) for index in range(0, len(marks), 7))
     trim_select = []
     for bit in range(TRIM_BITS - 1, -1, -1):
         trim_select += [
@@ -68,6 +114,10 @@ def deck(env, root, start, step, select, code, stop, path):
         "rreference reference_source inn 1k",
         *[f"xrefdecap{index} inn vss {mim} w=25 l=25" for index in range(4)],
         "",
+        "* breakpoints over each decision",
+        "vmark decision_mark 0 pwl(" + markers + ")",
+        "rmark decision_mark 0 1meg",
+        "",
         "* blocks",
         "xsample vdd vss sample top vcm sgate sample_driver",
         "xcomp vdd vss clk comp_en top inn comp lat_p lat_n comparator",
@@ -83,7 +133,7 @@ def deck(env, root, start, step, select, code, stop, path):
         ".save v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done) " + TRIM_NODES,
         ".control",
         "set num_threads=1",
-        f"tran 50n {stop:.6e}",
+        f"tran 200n {CLOCK_START + last * PERIOD:.6e}",
         f"wrdata {path} v(clk) v(comp_en) v(comp) v(reference_source) v(vcm_source) v(cal_done) " + TRIM_NODES,
         ".endc",
         ".end",
@@ -91,14 +141,21 @@ def deck(env, root, start, step, select, code, stop, path):
     ])
 
 
-def decisions(time, waves, threshold):
-    """(level in mV, decision) of every enabled comparison on the staircase."""
+def decisions(time, waves, threshold, first_edge=STAIRCASE_EDGE, marked=None):
+    """(level in mV, decision) of every enabled comparison from first_edge on.
+
+    marked lists the falling edges (in periods) whose decisions carry the fine
+    breakpoints; a decision at any other edge fails the measurement.
+    """
     found = []
     for falling in measure.crossings(time, waves["clk"], threshold, rising=False):
-        if falling < STAIRCASE_START or falling + PERIOD / 2 > time[-1]:
+        if falling < CLOCK_START + first_edge * PERIOD or falling + PERIOD / 2 > time[-1]:
             continue
         if measure.value_at(time, waves["comp_en"], falling + PERIOD / 4) < threshold:
             continue
+        edge = (falling - CLOCK_START) / PERIOD
+        if marked is not None and not any(abs(edge - known) * PERIOD < 5e-9 for known in marked):
+            raise measure.MeasureError(f"decision at clock edge {edge:.2f}, which has no breakpoints")
         level = measure.value_at(time, waves["reference"], falling) - measure.value_at(time, waves["vcm"], falling)
         decided = measure.value_at(time, waves["comp"], falling + PERIOD / 2 - 10e-9)
         found.append((1e3 * level, 1 if decided > threshold else 0))
@@ -109,30 +166,35 @@ def search(env, root, label, passes, select, code=128):
     """Offset in mV by a coarse staircase, then a fine one around its result.
 
     Every pass is a fresh ngspice run, because the co-simulated logic cannot be
-    reset. The netlist differs only in parameter values, so the seed draws the
-    same mismatch sample in each run.
+    reset. The runs differ only in sources and parameter values, with the same
+    devices in the same order, so the seed draws the same mismatch sample in
+    each run.
     """
     threshold = float(env["vdd"]) / 2
     centre = 0.0
     offset = None
     reversals = 0
     for number, (start, step, count) in enumerate(passes):
-        stop = CLOCK_START + (STAIRCASE_EDGE + int(1.2 * count) + 6) * PERIOD
+        inside = early(select, count)
+        first = EARLY_EDGE if inside else STAIRCASE_EDGE
         name = f"{label}_{number}"
         path = os.path.join(env["dir"], f"{name}.txt")
-        log = benchdeck.run(deck(env, root, centre + start, step, select, code, stop, path), env["dir"], name)
+        log = benchdeck.run(deck(env, root, centre + start, step, select, code, count, path), env["dir"], name)
         reversals += len(benchdeck.REVERSAL.findall(log))
         time, waves = measure.read_wrdata(path, WAVES)
-        done = measure.crossings(time, waves["cal_done"], threshold, rising=True)
-        if not done or done[0] > STAIRCASE_START:
-            raise measure.MeasureError(f"{label}: calibration not done before the staircase")
-        found = decisions(time, waves, threshold)[:count]
+        found = decisions(time, waves, threshold, first, decision_edges(stop_edge(select, count)))[:count]
         if len(found) < count:
             raise measure.MeasureError(f"{label}: {len(found)} decisions, expected {count}")
+        done = measure.crossings(time, waves["cal_done"], threshold, rising=True)
+        last_decision = CLOCK_START + (FIRST_CALIBRATION_DECISION + 2 * (count - 1)) * PERIOD
+        if inside and done and done[0] < last_decision:
+            raise measure.MeasureError(f"{label}: calibration ended before the staircase")
+        if not inside and (not done or done[0] > STAIRCASE_START):
+            raise measure.MeasureError(f"{label}: calibration not done before the staircase")
         offset = measure.staircase_offset([level for level, _ in found], [decided for _, decided in found])
         centre = offset
         code = sum(1 << bit for bit in range(TRIM_BITS)
-                   if measure.value_at(time, waves[f"t{bit}"], STAIRCASE_START) > threshold)
+                   if measure.value_at(time, waves[f"t{bit}"], CLOCK_START + first * PERIOD) > threshold)
     return offset, reversals, code
 
 

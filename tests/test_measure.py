@@ -365,10 +365,24 @@ def test_failure_pattern():
 def test_trim_deck_carries_its_parameters():
     from isard import trim
     env = {"header": "h.spice", "netlist": "n.spice"}
-    text = trim.deck(env, "/root", -24.0, 0.5, trim.FIXED, 5, 1e-4, "out.txt")
+    text = trim.deck(env, "/root", -24.0, 0.5, trim.FIXED, 5, 24, "out.txt")
     assert ".param start=-24 step=0.5 select=1e+13" in text
     assert "fixed2=1" in text and "fixed0=1" in text and "fixed1=0" in text and "fixed7=0" in text
     assert "{vcm + 1m*(start + 3*step)}" in text
+    # a fixed code of 24 decisions runs inside the calibration and stops at edge 56
+    assert f"tran 200n {trim.CLOCK_START + 56 * trim.PERIOD:.6e}" in text
+
+
+def test_trim_decision_edges():
+    from isard import trim
+    edges = trim.decision_edges(70)
+    assert edges[:3] == [7.5, 9.5, 11.5] and edges[23] == 53.5
+    assert edges[24:27] == [56.5, 57.5, 58.5] and edges[33] == 65.5 and edges[34] == 68.5
+    assert edges[-1] == 69.5
+    assert trim.early(trim.FIXED, 24) and not trim.early(trim.FIXED, 48)
+    assert not trim.early(trim.SEQUENCER, 12)
+    assert trim.stop_edge(trim.FIXED, 24) == 56
+    assert trim.stop_edge(trim.SEQUENCER, 12) == 75
 
 
 def test_trim_decisions_known_offset():
@@ -390,3 +404,7 @@ def test_trim_decisions_known_offset():
     found = trim.decisions(time, waves, VDD / 2)
     offset = measure.staircase_offset([level for level, _ in found], [decided for _, decided in found])
     assert offset == pytest.approx(3.25, abs=0.01)
+    marked = [edge + 0.5 for edge in range(edges)]
+    assert trim.decisions(time, waves, VDD / 2, marked=marked) == found
+    with pytest.raises(measure.MeasureError):
+        trim.decisions(time, waves, VDD / 2, marked=marked[:-10])
