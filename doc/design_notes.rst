@@ -128,7 +128,8 @@ Wrong decisions from large time steps.
    With the 50 ns step the first whole-converter runs made wrong decisions on inputs of 2 to 6 mV, though the comparator bench resolves 0.7 mV.
    The latch leaves its balance point slowly, and large trapezoidal steps hold it there, so the regeneration was misjudged.
    A three-frame run compared the remedies: Gear integration alone gave the right codes but glitched the latch output, while breakpoints every 0.5 to 2 ns over the first tens of nanoseconds of each low clock phase gave clean decisions and exact codes.
-   The converter benches now use Gear integration with a breakpoint every 2 ns over the first 96 ns of each low phase.
+   The converter benches first used Gear integration with a breakpoint every 2 ns over the first 96 ns of each low phase.
+   Section 2.7 gives the later split: the whole converter, whose inputs lie half an LSB from a decision level, takes a breakpoint every 8 ns, and the trim bench, which resolves 0.4 mV, keeps 2 ns on its decision cycles only.
 
 Driver kick in the trim array.
    One minimum driver carried 128 unit gates, and the rising latch node dragged that gate, so bit 7 counted for less.
@@ -186,6 +187,13 @@ Boost ratio lost in the drawn gate generator.
    The MIM load on vg carries 13.4 fF of extra plate capacitance in the extraction, and the delay chain's wiring moves the ratio by a few tenths of a millivolt a femtofarad.
    The boost capacitor is now 80 x 80 um, which gives 0.920 at ff_hot on the extracted cell (``signoff run signoff/gate_generator.toml``).
 
+Boost capacitor not full at the first track phase.
+   With the drawn gate generator, the track bench gave a start-up of 49.3 cycles at ss_cold against the 12-cycle row (4 corners of CI, 1.3 cycles on the schematic).
+   vg on the first track phase reached 2.848 V against 3.007 V settled, because Cboot held only 1.457 V when track rose (1.620 V on the schematic).
+   Mcharge fills Cboot with its source near vdd and its body at ground, so at ss_cold it runs close to its threshold, and the drawn boost nodes carry about 30 fF each (12.3 fF between boost_a and boost_b alone) beside the 128 fF pump capacitor, which lowered boost_a from 2.62 V to 2.54 V.
+   A bench of the drawn cell alone (first two track phases, eleven switch loads, ss_cold) compared the cures: Mcharge 4 or 8 um wide gave a first-phase ratio of 0.957 and 0.963, one pump capacitor of 10 x 10 um gave 0.998, and both gave 1.001.
+   Both pump capacitors are now 10 x 10 um; the cell configuration passes (boost ratio row, DRC, LVS) and the track bench gives 1.32 to 1.35 cycles at every corner on the drawn cells.
+
 Latch-node imbalance from lumped junctions.
    Magic gives a net's whole source and drain area to the first device it meets, so a mirrored unit row with unlike first devices on the two nodes gave an imbalance of 0.145 to 0.25 units at code 128.
    The first drawn trim array used a shifted copy instead of a mirror image, which met the balance row but did not interleave the two nodes.
@@ -200,6 +208,22 @@ Converter runs slowed by load.
    With eight or more simulations at once on this machine, the CPU time of one converter run grows by 1.5 to 2 times, and runs met their 20 and 30 minute limits.
    Four full convert runs at once took 778 to 938 s each (``ngspice -b`` on the decks that ``signoff sim`` wrote): 778 s for the schematic core with the earlier DC inputs, 790 s with the whole-range inputs, and 918 to 938 s with the extracted cells, so the extracted cells add about 17 %.
    The strike sweep is split into four decks of eight strikes, and benches outside CI run at most four at a time.
+
+Converter benches still too slow for CI.
+   The first whole CI run on the extracted core did not finish in two hours: the converter configuration alone took 111 minutes of wall time, the trim samples took half of its CPU time, and the power run met the 25 minute limit that the bench script set on each ngspice run.
+   A ``rusage`` profile of 20 clock cycles of the converter (extracted core, tt) gave 3225 equations, 4.1 Newton iterations a time point and 74 % of the time in device evaluation, so the cost follows the transistor count and the number of time points.
+   The breakpoints gave about 200 of the 390 time points of a clock cycle.
+   Runs of the convert deck at tt, four at once, took 1058 s with breakpoints every 2 ns, 829 s every 8 ns, 787 s every 16 ns and 768 s with none; the codes were exact at 2, 8 and 16 ns, and with none two codes were 1 LSB low.
+   In the trim bench every 16 ns gave a decision pattern that was not monotonic near balance, so the trim bench keeps 2 ns.
+   A 200 ns ceiling on the time step in place of 50 ns took a convert run from 952 s to 682 s (two runs side by side, codes exact) and a trimmed pass from 141 s to 127 s (the same decisions).
+   ngspice's device bypass (``.option bypass=1``) took the trimmed pass from 49 s to 40 s, but moved its flip level by 0.4 mV, so it is not used.
+   The convert, strike and power benches now take a breakpoint every 8 ns over the first 96 ns of each low phase (benches/decision_steps.spice) and a 200 ns ceiling.
+   The trim bench sets its breakpoints every 2 ns only on the cycles where the sequencer decides, and fails a measurement that reads a decision on any other cycle.
+   Its code-128 pass of 24 decisions now runs inside the calibration, which decides 24 times at 7.5, 9.5, ... 53.5 periods, one decision per level held for two cycles, so it stops at 56 cycles instead of 91; its trimmed pass takes 12 decisions of 0.4 mV and stops at 75 cycles.
+   On four tt samples the new passes gave the same trim codes (145, 175, 157, 131) and the same untrimmed offsets (6.25, 18.75, 11.25, 1.25 mV) as the old ones; the trimmed offsets read 0.4, 0, 0 and 0 mV against 0.35, 0.05, 0.05 and 0.05 mV at the old 0.2 mV step.
+   A trimmed pass with the extracted trim array took 49 s alone against 45 s with the schematic one (98 s with the drawn array under load), because its drivers extract as 112 fingers; fewer and longer driver fingers would cut that further, and are not drawn yet.
+   The bench script no longer sets a time limit of its own; each bench's limit in the sign-off configuration bounds its runs.
+   The circuit fault now aims at input_switch_on (a slip in the bit switch, three track runs of about two minutes) instead of dc_error_typical (a convert run).
 
 Paths in lower case.
    ngspice folds the d_cosim model's path to lower case, so a project folder with an upper-case letter in its path loses the sequencer, and every output stays at zero.

@@ -113,7 +113,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
    * - L2
      - The model bench, its fault, two more faults and four cell configurations would take CI near 40 minutes before extraction slows anything, and the trim bench alone took about 100 CPU-minutes.
      - high
-     - The trim bench measures the trimmed offset in one fine pass and the untrimmed one over 24 decisions, with wider passes only when the offset lies outside, and starts its staircase two cycles after calibration. The circuit fault aims at dc_error_typical (one convert run at tt), the logic fault at the logic bench.
+     - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns and a 200 ns step ceiling. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours.
      - Run times on the extracted core in the design notes, section 3. CI wall time in the design notes.
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
@@ -150,3 +150,8 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - medium
      - ``make crossings`` runs each block's shortest bench at ss_cold, ff at 1.62 V and 105 C, and ss and ff with the passives at the opposite extreme.
      - Results in the design notes.
+   * - P7
+     - The drawn gate generator's boost nodes carry about 30 fF each, so at ss_cold Cboot reached only 1.46 V by the first track phase, and the start-up took 49 cycles against 12.
+     - high
+     - Both pump capacitors 10 x 10 um instead of 8 x 8 um.
+     - ``track`` at every corner on the drawn cells: 1.32 to 1.35 cycles; ``signoff run signoff/gate_generator.toml``.

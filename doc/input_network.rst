@@ -85,8 +85,9 @@ Device           Size (W/L, um)   Reason
 ================ ================ ==========================================
 Cboot            MIM 80 x 80      12.8 pF keeps vg - vin above 0.9 vdd with
                                   about 0.5 pF on vg and the drawn wiring
-Cpump, Cdivide   MIM 8 x 8, 3 x 3 boost of 0.94 vdd (ff_hot), below a full
-                                  vdd to ease Mcharge gate stress
+Cpump, Cdivide   MIM 10x10, 3x3   boost below a full vdd to ease Mcharge
+                                  gate stress; 10 um covers about 30 fF of
+                                  drawn wiring on each boost node
 Mcharge          2 / 0.15         refills Cboot within one clock half-cycle
 Mpass            2 / 0.15         vg outruns cap_top at turn-on
 Mgate_up         0.5 / 0.5        weak, Mkick overpowers it at turn-on
