@@ -33,7 +33,7 @@ vinput vin_source 0 pwl(0 0 {ramp} {in0}
 .control
 set num_threads=1
 let stop = 6u + 152*(1/600k)
-tran 200n $&stop
+tran 50n $&stop
 wrdata convert.txt v(clk) v(rst_n) v(cal_done) v(valid) v(vin_source) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -227,7 +227,7 @@ Each has its own configuration of kind analog with one row on the block alone, a
      - 0.117
      - 0.101
    * - gate_generator
-     - 135.8 x 108.1
+     - 139.8 x 108.1
      - boost ratio at vin 1.5 V, at least 0.9
      - 0.924
      - 0.925

@@ -215,9 +215,10 @@ Converter benches still too slow for CI.
    The breakpoints gave about 200 of the 390 time points of a clock cycle.
    Runs of the convert deck at tt, four at once, took 1058 s with breakpoints every 2 ns, 829 s every 8 ns, 787 s every 16 ns and 768 s with none; the codes were exact at 2, 8 and 16 ns, and with none two codes were 1 LSB low.
    In the trim bench every 16 ns gave a decision pattern that was not monotonic near balance, so the trim bench keeps 2 ns.
-   A 200 ns ceiling on the time step in place of 50 ns took a convert run from 952 s to 682 s (two runs side by side, codes exact) and a trimmed pass from 141 s to 127 s (the same decisions).
+   A 200 ns ceiling on the time step in place of 50 ns took a convert run at tt from 952 s to 682 s (two runs side by side, codes exact) and a trimmed pass from 141 s to 127 s (the same decisions); the trim bench, with 2 ns breakpoints on its decisions, keeps it.
    ngspice's device bypass (``.option bypass=1``) took the trimmed pass from 49 s to 40 s, but moved its flip level by 0.4 mV, so it is not used.
-   The convert, strike and power benches now take a breakpoint every 8 ns over the first 96 ns of each low phase (benches/decision_steps.spice) and a 200 ns ceiling.
+   The convert, strike and power benches now take a breakpoint every 8 ns over the first 96 ns of each low phase (benches/decision_steps.spice), with the 50 ns ceiling kept.
+   The 200 ns ceiling together with the 8 ns breakpoints gave a wrong first decision in the first frame at ff_hot in a clean-clone CI run (code 1023 read 511, top plate 0.1 V below ground at that decision); runs of the first frame at ff_hot with the 50 ns ceiling and 8 ns breakpoints, and with the 200 ns ceiling and 2 ns breakpoints, both read 1022, as the earlier benches did, and took 547 and 659 s against 505 s, so the converter benches keep 50 ns.
    The trim bench sets its breakpoints every 2 ns only on the cycles where the sequencer decides, and fails a measurement that reads a decision on any other cycle.
    Its code-128 pass of 24 decisions now runs inside the calibration, which decides 24 times at 7.5, 9.5, ... 53.5 periods, one decision per level held for two cycles, so it stops at 56 cycles instead of 91; its trimmed pass takes 12 decisions of 0.4 mV and stops at 75 cycles.
    On four tt samples the new passes gave the same trim codes (145, 175, 157, 131) and the same untrimmed offsets (6.25, 18.75, 11.25, 1.25 mV) as the old ones; the trimmed offsets read 0.4, 0, 0 and 0 mV against 0.35, 0.05, 0.05 and 0.05 mV at the old 0.2 mV step.

@@ -113,7 +113,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
    * - L2
      - The model bench, its fault, two more faults and four cell configurations would take CI near 40 minutes before extraction slows anything, and the trim bench alone took about 100 CPU-minutes.
      - high
-     - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns and a 200 ns step ceiling. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours.
+     - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours.
      - Run times on the extracted core in the design notes, section 3. CI wall time in the design notes.
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.

@@ -28,7 +28,7 @@ def deck(env, root, stop):
         ".save i(vsupply) i(vref_source) i(vcm_source) v(cal_done) v(clk)",
         ".control",
         "set num_threads=1",
-        f"tran 200n {stop:.6e}",
+        f"tran 50n {stop:.6e}",
         "wrdata power.txt i(vsupply) i(vref_source) i(vcm_source) v(cal_done) v(clk)",
         ".endc",
         ".end",

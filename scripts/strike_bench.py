@@ -86,7 +86,7 @@ def deck(strikes=STRIKES):
         ".control",
         "set num_threads=1",
         f"let stop = 6u + {54 + 12 * (len(strikes) + 1) + 2}*(1/600k)",
-        "tran 200n $&stop",
+        "tran 50n $&stop",
         "wrdata strike.txt v(clk) v(rst_n) v(cal_done) v(valid) v(vin_source) "
         + " ".join(f"v(code{bit})" for bit in range(9, -1, -1)),
         ".endc",
