@@ -125,9 +125,9 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - extracted gate generator, schematic bit switches
    * - gate_startup
      - at most 12 cycles
-     - 1.33 cycles at tt
-     - track, ``signoff sim`` at tt
-     - extracted gate generator, schematic bit switches
+     - 1.32 to 1.35 cycles at tt, ss_cold, ss_hot and ff_hot (49.3 at ss_cold before the pump capacitors grew to 10 x 10 um)
+     - track, ``signoff sim`` at every corner
+     - extracted gate generator and sample driver, schematic bit switches
    * - trim_step (own row)
      - at most 1 mV
      - 0.71 mV at ff_hot (schematic with bus estimate), 0.47 to 0.56 mV at the ff crossings (extracted)
@@ -247,10 +247,10 @@ The comparator and gate generator figures come from the clean-clone CI run, the 
 The items below are open, and each stands in ``signoff/pending``, which CI prints.
 
 - The Python model (SNDR, model agreement, the tracking term and its HD2) and its planted fault are not built.
-- Device stress: gate oxide up to 2.31 V and conducting Vds up to 1.88 V in the track bench, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
+- Device stress: gate oxide up to 2.30 V and conducting Vds up to 1.91 V at ss_cold (1.62 V) in the track bench on the drawn cells, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
 - The top code reads one LSB low at ff_hot.
 - The untrimmed offset sigma is 8.8 mV at tt against the 6 mV budget; the trim covers it and the trimmed offset meets its row.
 - A strike on vg in the last few ns before the sampling instant corrupts the code by up to 7 LSB at 250 fC, so the strike rows are met with no margin (14 of 16).
 - At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
 - The 64-sample offset run outside CI has not been run.
-- CI takes about 95 minutes on 8 cores, against the 30 minutes aimed at.
+- CI takes well over the 30 minutes aimed at on 8 cores: the first run on the extracted core passed two hours, and the cuts since (design notes, section 2.7) have not been timed in a whole run of the final commit.

@@ -34,7 +34,8 @@ Rows not met or not built yet are listed in `signoff/pending`.
 | power | under 12 uW | 3.97 uW (2.46 analog, 1.51 sequencer) | power, tt, clean-clone CI run | extracted core |
 | offset_trimmed | at most 2 mV | -0.05 to 0.35 mV at tt, ss_cold and the first 10 samples of ss_hot | trim, clean-clone CI run | extracted comparator and trim array |
 | offset_untrimmed (reported) | none | sigma 8.8 mV at tt, 5.4 mV at ss_cold, 6.5 mV at ss_hot (10 samples) | trim, clean-clone CI run | extracted comparator and trim array |
-| input_switch_on | at most 0.5 LSB | 0.00006 LSB at tt, 1.62 V, -40 C | track, `signoff sim` | extracted gate generator |
+| input_switch_on | at most 0.5 LSB | 0.00006 to 0.0006 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, `signoff sim` | extracted gate generator and sample driver |
+| gate_startup | at most 12 cycles | 1.32 to 1.35 cycles at every corner | track, `signoff sim` | extracted gate generator and sample driver |
 | trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.71 mV at ff_hot, 39.4 mV at ss_cold | trim_span, `signoff sim` | schematic with bus estimate |
 | cell rows | see the datasheet, section 6 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
 | sndr, model_agreement | 55 dB, 1 LSB | not built | model | model |
