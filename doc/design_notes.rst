@@ -356,4 +356,4 @@ The figures give about 750 CPU minutes for ``signoff run signoff/isard_adc.toml`
 The strike bench's four runs alone take 180 CPU minutes, because the row needs sixteen struck frames, and the 64 trim samples take about 350.
 A whole ``.ci/run`` on a clean clone with an empty home folder was started on the design before the last two bench changes (longer time-outs and the shorter trimmed pass) and had not finished when these notes were written, so its wall time is not recorded here.
 Earlier runs on the schematics took 22 to 27 minutes of wall time.
-The times above predate the bench changes of section 2.7 (converter benches still too slow for CI); that CI run, once finished, passed 120 minutes, and a whole run of the changed benches has not been timed yet.
+The times above predate the bench changes of section 2.7 (converter benches still too slow for CI); the CI run of that design did not finish within 120 minutes, and a whole run of the changed benches has not been timed yet.
