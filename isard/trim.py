@@ -44,7 +44,6 @@ TRIMMED_WIDE = [(-12.0, 1.0, 24), (-0.6, 0.05, 24)]
 FIXED_128 = [(-30.0, 2.5, 24)]
 FIXED_128_WIDE = [(-60.0, 2.5, 48)]
 END_CODE = [(-150.0, 6.25, 48)]
-PASSES = TRIMMED + TRIMMED_WIDE + FIXED_128 + FIXED_128_WIDE + END_CODE
 
 TRIM_NODES = " ".join(f"v(t{bit})" for bit in range(TRIM_BITS - 1, -1, -1))
 WAVES = ["clk", "comp_en", "comp", "reference", "vcm", "cal_done"] + [f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
@@ -69,16 +68,20 @@ def early(select, count):
     return select == FIXED and count <= CALIBRATION_DECISIONS
 
 
-def stop_edge(select, count):
+def plan(select, count):
+    """(first edge, cycles a level is held, stop edge) of one pass."""
     if early(select, count):
-        return EARLY_EDGE + 2 * count + 1
-    return STAIRCASE_EDGE + (12 * count + 9) // 10 + EDGE_MARGIN
+        return EARLY_EDGE, 2, EARLY_EDGE + 2 * count + 1
+    return STAIRCASE_EDGE, 1, STAIRCASE_EDGE + (12 * count + 9) // 10 + EDGE_MARGIN
+
+
+def stop_edge(select, count):
+    return plan(select, count)[2]
 
 
 def deck(env, root, start, step, select, code, count, path):
     """Comparator, trim array, sample driver and sequencer on a 2.7 pF top plate."""
-    first, hold = (EARLY_EDGE, 2) if early(select, count) else (STAIRCASE_EDGE, 1)
-    last = stop_edge(select, count)
+    first, hold, last = plan(select, count)
     points = ["0 0", "{ramp} {vcm}"]
     for index in range((last - first) // hold + 1):
         # levels move 100 ns after a rising edge, clear of the logic's events
@@ -176,13 +179,13 @@ def search(env, root, label, passes, select, code=128):
     reversals = 0
     for number, (start, step, count) in enumerate(passes):
         inside = early(select, count)
-        first = EARLY_EDGE if inside else STAIRCASE_EDGE
+        first, _, last = plan(select, count)
         name = f"{label}_{number}"
         path = os.path.join(env["dir"], f"{name}.txt")
         log = benchdeck.run(deck(env, root, centre + start, step, select, code, count, path), env["dir"], name)
         reversals += len(benchdeck.REVERSAL.findall(log))
         time, waves = measure.read_wrdata(path, WAVES)
-        found = decisions(time, waves, threshold, first, decision_edges(stop_edge(select, count)))[:count]
+        found = decisions(time, waves, threshold, first, decision_edges(last))[:count]
         if len(found) < count:
             raise measure.MeasureError(f"{label}: {len(found)} decisions, expected {count}")
         done = measure.crossings(time, waves["cal_done"], threshold, rising=True)
