@@ -7,7 +7,7 @@ VVP          ?= vvp
 RTL_SOURCES  := rtl/isard_sequencer.sv
 LOGIC_BENCHES := tb_isard_sequencer tb_isard_sequencer_reset
 
-.PHONY: rtl logic-test logic-power
+.PHONY: rtl logic-report logic-test logic-power
 
 # ------------------------------------------------------------------------------
 # Design compiled for ngspice d_cosim
@@ -31,7 +31,11 @@ build/rtl/tests/%.vvp: tests/logic/%.sv $(LOGIC_HARNESS) $(RTL_SOURCES)
 	@mkdir -p build/rtl/tests
 	$(IVERILOG) -g2012 -I tests/logic -s $* -o $@ $< $(RTL_SOURCES)
 
-logic-test: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
+# logic-report prints the figures the sign-off reads (failures,
+# reset_unknowns) and exits 0 once every bench has run, so that a count of
+# failures reaches the limit that judges it; logic-test is the gate, and
+# fails on any failure.
+logic-report: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
 	@total=0; \
 	for bench in $(LOGIC_BENCHES); do \
 	  $(VVP) -n build/rtl/tests/$$bench.vvp > build/rtl/tests/$$bench.log 2>&1; \
@@ -41,8 +45,10 @@ logic-test: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
 	  total=$$((total + $${failed:-1})); \
 	done; \
 	grep -h '^reset_unknowns = ' build/rtl/tests/tb_isard_sequencer_reset.log || echo "reset_unknowns = 33"; \
-	echo "failures = $$total"; \
-	test $$total -eq 0
+	echo "failures = $$total" | tee build/rtl/tests/failures.txt
+
+logic-test: logic-report
+	@grep -qx 'failures = 0' build/rtl/tests/failures.txt
 
 # ------------------------------------------------------------------------------
 # Power from OpenSTA

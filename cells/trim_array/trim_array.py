@@ -16,14 +16,27 @@ BITS = 8
 # ------------------------------------------------------------------------------
 
 UNIT    = dict(model="nfet_01v8", w=0.42, l=0.15)
-# Finger widths avoid 0.84 um and 0.42 um, whose multi-finger bins stop the
-# kit's models in plain ngspice with a negative vsat at some finger counts. The PMOS fingers are
-# 1 um long because at 0.15 um each leaks about 0.1 uA at ff and 105 C.
+# Drivers: a quarter of the old per-unit strength (0.5/0.15 NMOS and 1/1 PMOS
+# for four units), one finger each, because every finger is a transistor of the
+# extracted netlist that every converter bench evaluates. Bit k >= 2 scales the
+# width with its 2^k units; bits 1 and 0 and the fixed units take the four-unit
+# widths with 2x and 4x the gate length. Finger widths avoid 0.84 um and 0.42 um,
+# whose multi-finger bins stop the kit's models in plain ngspice with a negative
+# vsat at some finger counts. The PMOS gates are at least 1 um long because at
+# 0.15 um each leaks about 0.1 uA at ff and 105 C.
 DRIVE_N = dict(model="nfet_01v8", w=0.5, l=0.15)
 DRIVE_P = dict(model="pfet_01v8", w=1.0, l=1)
+DRIVE_UNITS = 4
+
+
+def drive(size, weight):
+    """Driver of `weight` units: width for four units and more, length below."""
+    if weight >= DRIVE_UNITS:
+        return dict(size, w=round(size["w"] * weight / DRIVE_UNITS, 2))
+    return dict(size, l=round(size["l"] * DRIVE_UNITS / weight, 2))
+
 
 UNIT_REASON = "minimum gate, one trim step"
-DRIVER_FINGERS = 4
 UNITS_PER_FINGER = 16
 
 # Latch-node buses of the floor plan: one metal2 bus of about 60 um along the
@@ -43,27 +56,26 @@ PORTS += [("ipin", f"t{bit}") for bit in reversed(range(BITS))]
 def devices():
     listing = []
 
-    # Drivers are scaled with their bit, one unit width a unit. Each unit's gate
-    # then sees the same source impedance, so the kick from the rising latch
-    # node through the unit gate cancels at code 128 instead of leaving an
-    # offset. At most four fingers each, because every finger is a transistor
-    # of the extracted netlist.
+    # Drivers are scaled with their bit. Each unit's gate then sees the same
+    # source impedance, so the kick from the rising latch node through the unit
+    # gate cancels at code 128 instead of leaving an offset.
     for bit in reversed(range(BITS)):
         weight = 2 ** bit
-        fingers = min(weight, DRIVER_FINGERS)
-        drive_p = dict(DRIVE_P, w=round(DRIVE_P["w"] * weight, 2), nf=fingers)
-        drive_n = dict(DRIVE_N, w=round(DRIVE_N["w"] * weight, 2), nf=fingers)
-        reason = f"{weight} unit widths as {fingers} fingers"
+        drive_p = drive(DRIVE_P, weight)
+        drive_n = drive(DRIVE_N, weight)
+        reason = f"{weight} units, one finger"
         listing.append((f"MDP{bit}B", drive_p, f"t{bit}_b", f"t{bit}", "vdd", "vdd", reason))
         listing.append((f"MDN{bit}B", drive_n, f"t{bit}_b", f"t{bit}", "vss", "vss", reason))
         listing.append((f"MDP{bit}", drive_p, f"t{bit}_on", f"t{bit}_b", "vdd", "vdd", reason))
         listing.append((f"MDN{bit}", drive_n, f"t{bit}_on", f"t{bit}_b", "vss", "vss", reason))
 
     # unit drivers of the fixed units
-    listing.append(("MDPFIX", DRIVE_P, "fix_on", "vss", "vdd", "vdd", "unit driver, held high"))
-    listing.append(("MDNFIX", DRIVE_N, "fix_on", "vss", "vss", "vss", "unit driver, held high"))
-    listing.append(("MDPDUM", DRIVE_P, "dum_off", "vdd", "vdd", "vdd", "unit driver, held low"))
-    listing.append(("MDNDUM", DRIVE_N, "dum_off", "vdd", "vss", "vss", "unit driver, held low"))
+    unit_p = drive(DRIVE_P, 1)
+    unit_n = drive(DRIVE_N, 1)
+    listing.append(("MDPFIX", unit_p, "fix_on", "vss", "vdd", "vdd", "unit driver, held high"))
+    listing.append(("MDNFIX", unit_n, "fix_on", "vss", "vss", "vss", "unit driver, held high"))
+    listing.append(("MDPDUM", unit_p, "dum_off", "vdd", "vdd", "vdd", "unit driver, held low"))
+    listing.append(("MDNDUM", unit_n, "dum_off", "vdd", "vss", "vss", "unit driver, held low"))
 
     # Complementary units, source and drain both on the latch node. The 2^k
     # units of bit k are one device of 2^k unit widths: the kit scales the

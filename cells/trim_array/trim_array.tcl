@@ -204,17 +204,17 @@ set slots {
     {fixed 0.42 1 p}
 }
 
-# bit  NMOS finger  PMOS finger  fingers
+# bit  NMOS W/L  PMOS W/L  fingers: one finger each, as the schematic
 set drivers {
-    {7     16   32 4}
-    {6     8    16 4}
-    {5     4    8  4}
-    {4     2    4  4}
-    {3     1    2  4}
-    {2     0.5  1  4}
-    {1     0.5  1  2}
-    {0     0.5  1  1}
-    {fixed 0.5  1  1}
+    {7     16  0.15 32 1   1}
+    {6     8   0.15 16 1   1}
+    {5     4   0.15 8  1   1}
+    {4     2   0.15 4  1   1}
+    {3     1   0.15 2  1   1}
+    {2     0.5 0.15 1  1   1}
+    {1     0.5 0.3  1  2   1}
+    {0     0.5 0.6  1  4   1}
+    {fixed 0.5 0.6  1  4   1}
 }
 
 # driver columns from the centre line outward, stacked bottom up
@@ -238,9 +238,9 @@ foreach slot $slots {
     }
 }
 foreach driver $drivers {
-    lassign $driver bit wn wp nf
-    dict set n_cell $bit [make_device drive_n_$bit nfet $wn 0.15 $nf 0 1]
-    dict set p_cell $bit [make_device drive_p_$bit pfet $wp 1 $nf 1 0]
+    lassign $driver bit wn ln wp lp nf
+    dict set n_cell $bit [make_device drive_n_$bit nfet $wn $ln $nf 0 1]
+    dict set p_cell $bit [make_device drive_p_$bit pfet $wp $lp $nf 1 0]
 }
 
 load trim_array
@@ -361,10 +361,18 @@ proc inverter {bit x_c y0 level edge_left edge_right in_net out_net} {
         }
     }
 
-    # substrate tap and vss strap over the NMOS, out to the right edge
+    # substrate tap and vss strap over the NMOS, out to the right edge; the
+    # strip reaches over the side taps of a narrow device, so that the two
+    # never stand closer than the tap spacing
     set tap_x1 [expr {$x_c - $half + 0.1}]
     set tap_x2 [expr {$x_c + $half - 0.1}]
-    tap_strip vss $tap_x1 [expr {$n_top + 0.6}] $tap_x2
+    set strip_x1 $tap_x1
+    set strip_x2 $tap_x2
+    if {[llength $side_taps] > 0} {
+        set strip_x1 [expr {min($tap_x1, [lindex $side_taps 0] - 0.2)}]
+        set strip_x2 [expr {max($tap_x2, [lindex $side_taps end] + 0.21)}]
+    }
+    tap_strip vss $strip_x1 [expr {$n_top + 0.6}] $strip_x2
     rect metal2 $vss_x1 [expr {$n_top + 0.45}] $edge_right [expr {$n_top + 1.2}]
     for {set x [expr {$tap_x1 + 0.3}]} {$x < $tap_x2 - 0.2} {set x [expr {$x + 1.0}]} {
         if {[lsearch -exact [lmap tap $side_taps {expr {abs($tap - $x) < 0.7}}] 1] < 0} {
@@ -404,7 +412,7 @@ set columns    {}
 foreach stack $stacks {
     set half 0
     foreach bit $stack {
-        set well_side [expr {[lindex [lsearch -inline -index 0 $drivers $bit] 2] > 10 ? 1.3 : 0.45}]
+        set well_side [expr {[lindex [lsearch -inline -index 0 $drivers $bit] 3] > 10 ? 1.3 : 0.45}]
         set half [expr {max($half, [half_width $bit] + $well_side)}]
     }
     set depth [llength $stack]
