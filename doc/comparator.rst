@@ -40,8 +40,8 @@ lat_p is the drain of the inn device. Capacitance added there slows the side
 that signals out = 1, so raising the trim code raises the input level at which
 out flips, which acts as a negative input offset.
 
-The drivers of bit k have 2^k unit fingers, and the fixed units have unit
-drivers of their own. The integration nodes couple into every gate that is on,
+The drivers of bit k are scaled with its 2^k units, one finger each, and the
+fixed units have unit drivers of their own. The integration nodes couple into every gate that is on,
 and each gate must see the same source impedance, or the gates that share one
 small driver follow the node and the array gives an offset at code 128.
 
@@ -89,12 +89,15 @@ MLPN, MLPP     pfet_01v8_lvt  1 / 0.35  turn on early in the integration
 MLNN, MLNP     nfet_01v8      0.84/0.15 regeneration
 MRIN, MRIP     nfet_01v8      0.84/0.15 clear the integration nodes and trim load
 trim unit      nfet_01v8      0.42/0.15 smallest gate, one trim step
-bit k driver   pfet, nfet     2^k units unit source impedance for every gate, at most 4 fingers
+bit k driver   pfet, nfet     2^k units unit source impedance for every gate, one finger
 ============== ============== ========= ==========================================
 
 The comparator and trim array schematics are written by comparator.py and
 trim_array.py beside them. Bit k's units are one device of 2^k unit widths
-drawn as wide fingers (bit 7 as eight fingers of 6.72 um a side).
+drawn as wide fingers (bit 7 as eight fingers of 6.72 um a side). A driver of
+bit k >= 2 is 2^k/4 times 0.5/0.15 um (NMOS) and 1/1 um (PMOS); bits 1 and 0
+and the fixed units keep the four-unit widths with two and four times the
+gate length, so that every unit gate sees about the same source impedance.
 
 3.1 Layout
 ----------

@@ -85,7 +85,7 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - View
    * - dc_error_typical, dc_error
      - at most 3 LSB
-     - 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_hot (code 1023 reads 1022)
+     - 0 LSB at tt, ss_cold, ss_hot and ff_hot, the centres of codes 0 and 1023 included
      - convert, clean-clone CI run
      - extracted core
    * - calibration_cycles
@@ -105,39 +105,39 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - extracted core
    * - power
      - under 12 uW
-     - 3.97 uW (2.46 analog, 1.51 sequencer)
+     - 4.04 uW (2.53 analog, 1.51 sequencer)
      - power, tt, clean-clone CI run
      - extracted core, sequencer from OpenSTA
    * - offset_trimmed
      - at most 2 mV
-     - -0.05 to 0.35 mV over 16 samples at tt, -0.05 to 0.15 mV over 16 at ss_cold, -0.05 to 0.25 mV over the first 10 at ss_hot; the rest of ss_hot and ff_hot had not finished when this sheet was written
+     - 0 to 0.4 mV over 16 samples at each of tt, ss_cold, ss_hot and ff_hot (0.4 mV staircase step)
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - offset_untrimmed (reported)
      - none
-     - -18.75 to 18.75 mV at tt, mean 2.2 mV, sigma 8.8 mV (16 samples); sigma 5.4 mV at ss_cold (16 samples), 6.5 mV at ss_hot (first 10 samples)
+     - 16 samples a corner: sigma 8.6 mV at tt (-18.75 to 18.75 mV, mean 2.5 mV), 5.1 mV at ss_cold, 9.2 mV at ss_hot, 15.5 mV at ff_hot (-31.25 to 36.25 mV)
      - trim, clean-clone CI run
      - extracted comparator and trim array
    * - input_switch_on
      - at most 0.5 LSB
-     - 0.00006 LSB at tt (1.62 V, -40 C)
-     - track, ``signoff sim`` at tt
+     - 0.00006 to 0.0006 LSB at tt, ss_cold and ff_hot (1.62 V, -40 C)
+     - track, clean-clone CI run
      - extracted gate generator, schematic bit switches
    * - gate_startup
      - at most 12 cycles
      - 1.32 to 1.35 cycles at tt, ss_cold, ss_hot and ff_hot (49.3 at ss_cold before the pump capacitors grew to 10 x 10 um)
-     - track, ``signoff sim`` at every corner
+     - track, clean-clone CI run
      - extracted gate generator and sample driver, schematic bit switches
    * - trim_step (own row)
      - at most 1 mV
-     - 0.71 mV at ff_hot (schematic with bus estimate), 0.47 to 0.56 mV at the ff crossings (extracted)
-     - trim_span, ``signoff sim``
-     - as named
+     - 0.27 mV at ss_cold, 0.34 at ss_hot, 0.44 at tt, 0.54 at ff_hot
+     - trim_span, clean-clone CI run
+     - extracted comparator and trim array
    * - trim_range (own row)
      - at least 25 mV
-     - 39.4 mV at ss_cold (schematic with bus estimate), 41.9 mV at ss_passives_low (extracted)
-     - trim_span, ``signoff sim``
-     - as named
+     - 33.1 mV at ss_cold, 41.9 at ss_hot, 54.4 at tt, 68.1 at ff_hot
+     - trim_span, clean-clone CI run
+     - extracted comparator and trim array
    * - logic_bench, logic_reset
      - 0
      - 0 failures, 0 unknown outputs
@@ -145,7 +145,7 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - RTL in Icarus
    * - flow_violations, setup and hold slack
      - 0, at least 0 ns
-     - 0 violations, 80.458 ns setup, 0.122 ns hold, from the earlier landing; the sequencer RTL is unchanged since
+     - 0 violations, 80.458 ns setup, 0.122 ns hold
      - flow
      - routed sequencer
    * - sndr, model_agreement
@@ -154,7 +154,7 @@ Rows not met or not built yet are listed in ``signoff/pending``.
      - model
      - model
 
-The clean-clone CI run had not finished its trim, trim_span and track benches when this sheet was written, so those rows quote the ``signoff sim`` runs named.
+"Clean-clone CI run" is a whole ``.ci/run`` of commit 53f692d on a clean clone with an empty home folder, which exited 0 (design notes, section 5).
 
 5. Strikes
 ==========
@@ -248,9 +248,9 @@ The items below are open, and each stands in ``signoff/pending``, which CI print
 
 - The Python model (SNDR, model agreement, the tracking term and its HD2) and its planted fault are not built.
 - Device stress: gate oxide up to 2.30 V and conducting Vds up to 1.91 V at ss_cold (1.62 V) in the track bench on the drawn cells, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
-- The top code reads one LSB low at ff_hot.
-- The untrimmed offset sigma is 8.8 mV at tt against the 6 mV budget; the trim covers it and the trimmed offset meets its row.
+- The untrimmed offset sigma is 8.6 mV at tt and 15.5 mV at ff_hot against the 6 mV budget; the trim covers it (trim codes 68 to 195 of 0 to 255) and the trimmed offset meets its row.
 - A strike on vg in the last few ns before the sampling instant corrupts the code by up to 7 LSB at 250 fC, so the strike rows are met with no margin (14 of 16).
 - At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
-- The 64-sample offset run outside CI has not been run.
-- CI takes well over the 30 minutes aimed at on 8 cores: the first run on the extracted core passed two hours, and the cuts since (design notes, section 2.7) have not been timed in a whole run of the final commit.
+- The 64-sample offset run outside CI was run at tt only: 0 to 0.4 mV after trim, untrimmed sigma 7.4 mV (design notes, section 2.7).
+- In a trim run with coarser time steps than the bench uses, the comparator output fell at the start of a rising clock edge, before the sequencer took it, and a trim bit was lost; the cause is not found (design notes, section 2.7).
+- CI takes about 54 minutes on 8 cores against the 30 aimed at (design notes, section 5).

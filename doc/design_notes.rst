@@ -107,6 +107,11 @@ First-frame flag without effect.
    The flag never changed an output, because the code is registered only at cycle 11 of a frame that starts at cycle 0, so the first valid strobe comes exactly 12 cycles after cal_done.
    The flag was removed, and the Icarus bench still checks that no valid strobe comes before one whole frame (plan review R5).
 
+Logic bench exit status hid the planted fault.
+   The logic bench ran ``make logic-test``, which exits 1 when a check fails, so with the planted sequencer fault (calibration ends one bit early) the bench gave no figure at all instead of a failure count, and the fault counted as not caught; a CI run ended on it.
+   The bench now runs ``make logic-report``, which prints the figures (failures, reset_unknowns) and exits 0 once both testbenches have run; ``make logic-test`` still fails on any failure.
+   With the fault patched into a copy, ``signoff run --only faults`` gave logic_bench 4629 failures (at most 0), so the fault is caught.
+
 2.3 Flow
 --------
 
@@ -226,6 +231,26 @@ Converter benches still too slow for CI.
    The bench script no longer sets a time limit of its own; each bench's limit in the sign-off configuration bounds its runs.
    The circuit fault now aims at input_switch_on (a slip in the bit switch, three track runs of about two minutes) instead of dc_error_typical (a convert run).
 
+Converter benches still CPU-bound after the breakpoint cut.
+   The clean-clone CI run of the changes above passed in 4710 s of wall time (the spec stage of the converter configuration took 4452 s), above the 45 minutes that CI may take.
+   A ``rusage`` profile of 12 cycles of the convert deck (extracted core, tt) gave 3227 equations, 3.2 Newton iterations a time point, 33.7 s of 46.3 s in loading the matrix and 8.7 s in factoring and solving it; the 1024 unit capacitors, each a kit subcircuit with two internal nodes, made about 2000 of the equations.
+   Runs of 40 cycles of the convert deck at tt, two at a time: 192 s as it was; 168 s with the capacitor array as one kit capacitor a bit (MF = 2^k, the same mismatch spread); 153 s with that and the KLU solver, not adopted (its decisions were not compared); 127 s with that and device bypass.
+   Device bypass is kept in the convert, strike and power benches (benches/converter_fixture.spice): there the calibration in the same run absorbs the small move of the flip level that it gives, and a ``signoff sim`` of convert with both changes gave every code exactly at tt and at ff_hot, the centre of code 1023 included.
+   The trim bench, which resolves 0.4 mV, keeps it off.
+   The trim array's drivers were the largest part of the trim bench's transistors (112 driver fingers of 152 in the extracted array, against 39 in the comparator and 13 in the sample driver).
+   Each driver is now one finger at a quarter of the old per-unit strength, and the two smallest bits and the fixed units take longer gates instead of narrower ones, so every unit gate still sees about the same source impedance; the extracted array has 76 transistors.
+   The cell configuration passes (DRC in KLayout and Magic after the substrate tap strip of the narrow bit 7 NMOS was widened over its side taps, LVS, balance 0.087 to 0.115 units at tt, ss_cold and ff_hot).
+   ``signoff sim`` at tt: trim_span step 0.441 mV and range 54.4 mV (0.44 and 54.4 before); four trim samples gave trim codes 146, 175, 157 and 131 (145, 175, 157 and 131 before), the same untrimmed offsets, and 0 mV after trim.
+
+Coarse breakpoints on the calibration's decisions moved a trim code.
+   The trimmed pass reads only the decisions after the calibration, so its calibration decisions were given a breakpoint every 8 ns instead of 2 ns, as in the converter benches; alone, a tt trimmed pass took 41.6 s against 49.0 s, and four tt samples gave the same codes and offsets.
+   In a 64-sample run at tt (``signoff sim ... trim --samples 64``) sample 19 then trimmed to code 105 with 1.6 mV left after trim, where every other sample left 0 or 0.4 mV.
+   Its trimmed pass rerun with 2 ns breakpoints on every decision, in the same compatibility mode of ngspice (hsa, which the sign-off runs use), gave code 107; rerun with the coarse breakpoints it gave 105 again.
+   The waveforms of the two reruns show where they part: in the coarse run the comparator output, high after the first two of bit 1's three votes, fell to 0 V within 0.4 ns of the start of the next rising clock edge, before the clock crossed mid-supply, where the sequencer takes it; so the sequencer took 0 and cleared bit 1, although the output read high 10 ns before that edge. In the 2 ns run the output held through the same edges.
+   The cause of the fall is not found. It points to a race between the reset of the comparator's output latch and the sequencer's capture on the same edge, which the step size decides in this sample; it stands in ``signoff/pending``.
+   The change was taken back, and every decision of the trim bench keeps 2 ns breakpoints.
+   With 2 ns breakpoints on every decision, the 64-sample run at tt (``make offset-64``'s run for tt, ``signoff sim signoff/isard_adc.toml trim --corner tt --samples 64``, extracted comparator and trim array) left 0 mV after trim in 52 samples and 0.4 mV in 12, sample 19 included (code 107); the untrimmed offset spans -18.75 to 18.75 mV with a sigma of 7.4 mV (mean 1.1 mV), and the trim codes 82 to 175. The other three corners of ``make offset-64`` were not run.
+
 Paths in lower case.
    ngspice folds the d_cosim model's path to lower case, so a project folder with an upper-case letter in its path loses the sequencer, and every output stays at zero.
    The benches must run from a folder whose path is in lower case.
@@ -239,7 +264,7 @@ Top code one LSB low.
    A run that saved the top plate shows the cause: at the bit 0 decision of that frame the top plate sits 0.89 mV below vcm, and the comparator decides it above.
    The calibration sets the flip level in the first decision after a sample, while the bit 0 decision follows nine decisions with the top plate up to 0.7 V from vcm, and the flip level then lies about 0.5 mV lower.
    The trim search also truncates rather than rounds its last bit, so the residual after trim is positive in every sample (0.025 to 0.35 mV at tt over 16 samples).
-   Not mended yet, and listed in ``signoff/pending``.
+   In the clean-clone CI run of commit 53f692d (capacitor array as one capacitor a bit, device bypass in the converter benches, one-finger trim drivers; section 2.7) every code is exact at every corner, code 1023 at ff_hot included, so the row is met without margin work; the cause above is not mended, and the top code's margin at ff_hot stays small.
 
 Oxide stress at track start.
    The track bench reports gate-oxide voltages of 2.17 to 2.31 V and conducting Vds up to 1.88 V (schematic, tt and tt at 1.62 V and -40 C).
@@ -338,22 +363,22 @@ The comparator's wrong decisions at ff_passives_high come from its untrimmed fli
 5. Run times
 ============
 
-The CPU time of each converter bench on the extracted core was sampled every 15 s during the clean-clone CI run, with eight simulations running at once, and is given below.
-On this machine a run with eight others beside it takes about twice the CPU time of the same run alone (a schematic convert run took 6.6 minutes alone and 13 minutes with three others).
+A whole ``.ci/run`` of commit 53f692d on a clean clone, with an empty home folder and nothing else running on the machine until its faults stage (a four-sample trim run overlapped that), exited 0 after 3261 s (54 minutes); the converter configuration's spec stage took 2948 s and its faults 222 s.
+The table below gives each bench's wall time from its run folder (first file to last), with up to eight simulations at once, on the extracted core.
+On this machine a run with seven others beside it takes about twice the CPU time of the same run alone.
 
 ============== ================= ================================================
-Bench          CPU time (min)    Run
+Bench          Wall time (min)   Run
 ============== ================= ================================================
-convert        24 to 26          each corner, eight conversions, 152 cycles
-strike         42 to 48          each corner and charge, seventeen frames
-power          23                tt, with OpenSTA for the sequencer
-trim           5.4 a sample      trimmed pass 3.5 min (48 decisions), code 128 pass 2.5 min
+convert        14.7 to 16.2      each corner, eight conversions, 152 cycles
+strike         27 to 30          each corner and charge, seventeen frames
+power          13.7              tt, with OpenSTA for the sequencer
+trim           1.6 to 2.3        a sample, trimmed pass and code-128 pass
+track          3.4 to 4.2        each of seven runs
+trim_span      4.1 to 4.6        each corner
+flow           3.6               the sequencer's OpenROAD flow
 ============== ================= ================================================
 
-The track, trim_span, flow and logic benches and the four cell configurations take a few minutes each, and were not sampled.
-The trimmed pass now takes 24 decisions, which removes about a fifth of a sample's time; that change was made after the sampled run.
-The figures give about 750 CPU minutes for ``signoff run signoff/isard_adc.toml`` with its two planted faults, about 95 minutes on 8 cores, against the 30 minutes aimed at.
-The strike bench's four runs alone take 180 CPU minutes, because the row needs sixteen struck frames, and the 64 trim samples take about 350.
-A whole ``.ci/run`` on a clean clone with an empty home folder was started on the design before the last two bench changes (longer time-outs and the shorter trimmed pass) and had not finished when these notes were written, so its wall time is not recorded here.
-Earlier runs on the schematics took 22 to 27 minutes of wall time.
-The times above predate the bench changes of section 2.7 (converter benches still too slow for CI); the CI run of that design did not finish within 120 minutes, and a whole run of the changed benches has not been timed yet.
+The project's CI run of the commit before these changes took 4710 s; in an earlier clean-clone run, sampled every 15 s, a convert run took 24 to 26 CPU minutes, a strike run 42 to 48 and a trim sample 5.4, under the same load.
+Summed, the benches of the run above take about 355 minutes of wall time in their slots, about 44 minutes on 8 slots, so the spec stage cannot come near 30 minutes without cutting the strike and trim benches further: each strike run simulates the 51-cycle calibration and seventeen frames, and each of the 64 trim samples a calibration in its trimmed pass.
+The whole CI run of the final commit is not recorded here.

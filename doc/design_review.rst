@@ -108,13 +108,13 @@ Its findings and the repairs of the first circuit's review are kept below with t
    * - L1
      - A trim array drawn finger by finger would add over 1,000 transistors to every converter bench, and convert, strike and power would run three to four times longer.
      - high
-     - Drivers of at most four fingers and each bit's units as a few wide fingers a side (bit 7 as eight 6.72 um fingers), 152 transistors in all. The trim array was drawn and extracted first.
-     - ``signoff run signoff/trim_array.toml`` (152 extracted transistors, LVS match). Four full convert runs side by side: 918 to 938 s with the extracted cells against 778 to 790 s on the schematics (design notes, section 2.7).
+     - Each bit's units as a few wide fingers a side (bit 7 as eight 6.72 um fingers) and, since the second cut, every driver as one finger (the first cut had up to four, 152 transistors in all), 76 transistors in all. The trim array was drawn and extracted first.
+     - ``signoff run signoff/trim_array.toml`` (76 extracted transistors, LVS match). Four full convert runs side by side: 918 to 938 s with the extracted cells against 778 to 790 s on the schematics (design notes, section 2.7).
    * - L2
      - The model bench, its fault, two more faults and four cell configurations would take CI near 40 minutes before extraction slows anything, and the trim bench alone took about 100 CPU-minutes.
      - high
-     - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours.
-     - Run times on the extracted core in the design notes, section 3. CI wall time in the design notes.
+     - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours. The capacitor array is one kit capacitor a bit (about 2000 fewer equations), the converter benches use device bypass, and each trim driver is one finger (76 extracted transistors instead of 152). CI is still above 30 minutes, listed in ``signoff/pending`` (ci_time).
+     - Run times on the extracted core and the clean-clone CI run of commit 53f692d (54 minutes, exit 0) in the design notes, section 5.
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
      - medium

@@ -71,9 +71,12 @@ sgate  out       gate of the top-plate switch
 ====== ========= ==================================================
 
 The capacitor DAC has the ports top, b9 to b0, bd and vss. Bit bk carries 2^k
-units and bd carries one dummy unit. Every unit is its own cap_mim_m3_1
-instance of 1 x 1 um with its top plate (c0) on top. The schematic is typed out
-by scripts/cdac_schematic.py and rebuilt by the rule in cdac.mk.
+units and bd carries one dummy unit. The units of a bit are one cap_mim_m3_1
+instance of 1 x 1 um with the kit's multiplier MF = 2^k, top plate (c0) on
+top: the kit's model draws one mismatch term scaled by 1/sqrt(MF), which has
+the spread of 2^k separate units, and the netlist carries 11 capacitors instead
+of 1024 (each is a subcircuit with two internal nodes). The schematic is
+written by scripts/cdac_schematic.py and rebuilt by the rule in cdac.mk.
 
 3. Sizes
 ========

@@ -24,19 +24,20 @@ Every device is a 1.8 V device and no block draws static bias current.
 The table below gives the main figures; the datasheet (section 4) gives each row with its run and view in full.
 "Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
 Rows not met or not built yet are listed in `signoff/pending`.
+"Clean-clone CI run" is a whole `.ci/run` of commit 53f692d on a clean clone with an empty home folder (exit 0, 54 minutes on 8 cores; design notes, section 5).
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold, ss_hot; 1 LSB at ff_hot | convert, clean-clone CI run | extracted core |
+| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold, ss_hot and ff_hot | convert, clean-clone CI run | extracted core |
 | calibration_cycles | at most 64 cycles | 51 at every corner | convert, clean-clone CI run | extracted core |
 | strike_250fc | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
 | strike_500fc (stretch) | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
-| power | under 12 uW | 3.97 uW (2.46 analog, 1.51 sequencer) | power, tt, clean-clone CI run | extracted core |
-| offset_trimmed | at most 2 mV | -0.05 to 0.35 mV at tt, ss_cold and the first 10 samples of ss_hot | trim, clean-clone CI run | extracted comparator and trim array |
-| offset_untrimmed (reported) | none | sigma 8.8 mV at tt, 5.4 mV at ss_cold, 6.5 mV at ss_hot (10 samples) | trim, clean-clone CI run | extracted comparator and trim array |
-| input_switch_on | at most 0.5 LSB | 0.00006 to 0.0006 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, `signoff sim` | extracted gate generator and sample driver |
-| gate_startup | at most 12 cycles | 1.32 to 1.35 cycles at every corner | track, `signoff sim` | extracted gate generator and sample driver |
-| trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.71 mV at ff_hot, 39.4 mV at ss_cold | trim_span, `signoff sim` | schematic with bus estimate |
+| power | under 12 uW | 4.04 uW (2.53 analog, 1.51 sequencer) | power, tt, clean-clone CI run | extracted core |
+| offset_trimmed | at most 2 mV | 0 to 0.4 mV at tt, ss_cold, ss_hot and ff_hot (16 samples each) | trim, clean-clone CI run | extracted comparator and trim array |
+| offset_untrimmed (reported) | none | sigma 8.6 mV at tt, 5.1 mV at ss_cold, 9.2 mV at ss_hot, 15.5 mV at ff_hot | trim, clean-clone CI run | extracted comparator and trim array |
+| input_switch_on | at most 0.5 LSB | 0.00006 to 0.0006 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, clean-clone CI run | extracted gate generator and sample driver |
+| gate_startup | at most 12 cycles | 1.32 to 1.35 cycles at every corner | track, clean-clone CI run | extracted gate generator and sample driver |
+| trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.54 mV at ff_hot, 33.1 mV at ss_cold | trim_span, clean-clone CI run | extracted comparator and trim array |
 | cell rows | see the datasheet, section 6 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
 | sndr, model_agreement | 55 dB, 1 LSB | not built | model | model |
 
