@@ -13,7 +13,6 @@ import sys
 
 BITS = [f"b{k}" for k in range(9, -1, -1)] + ["bd"]
 UNITS = {f"b{k}": 2 ** k for k in range(10)} | {"bd": 1}
-PORTS = ["top"] + BITS + ["vss"]
 
 # One instance per bit, its units as the kit's multiplier: MF units of 1 x 1 um
 # share one mismatch draw scaled by 1/sqrt(MF), as MF separate units would, and
