@@ -92,8 +92,8 @@ trim unit      nfet_01v8      0.42/0.15 smallest gate, one trim step
 bit k driver   pfet, nfet     2^k units unit source impedance for every gate, one finger
 ============== ============== ========= ==========================================
 
-The comparator and trim array schematics are written by comparator.py and
-trim_array.py beside them. Bit k's units are one device of 2^k unit widths
+The comparator schematic is drawn by hand. The trim array's schematic, a
+regular array, is written by trim_array.py beside it. Bit k's units are one device of 2^k unit widths
 drawn as wide fingers (bit 7 as eight fingers of 6.72 um a side). A driver of
 bit k >= 2 is 2^k/4 times 0.5/0.15 um (NMOS) and 1/1 um (PMOS); bits 1 and 0
 and the fixed units keep the four-unit widths with two and four times the
