@@ -12,7 +12,9 @@ The sequencer (module ``isard_sequencer``) is taken from RTL to a routed GDS
 by the stock OpenROAD-flow-scripts on the sky130hd platform. ``make flow``
 runs ``flow/run_flow.sh``, which starts the flow from a clean ``build/flow``
 with ``flow/config.mk`` and ``flow/constraint.sdc``. The flow repairs timing at
-a slow and a fast corner in one session.
+a slow and a fast corner in one session. The script empties and rewrites its
+work folder, so a caller that runs beside the flow bench passes a folder of its
+own as the first argument (the power bench runs its flow in its run folder).
 
 The routed block is then timed again in two separate openroad sessions, one
 for each corner, from ``6_final.odb`` and the extracted ``6_final.spef`` with

@@ -150,16 +150,29 @@ step of the analog input bridge.
 6. Power
 --------
 
-``make logic-power`` synthesises the design with Yosys to sky130_fd_sc_hd
-(typical library, tt_025C_1v80), simulates the netlist in Icarus with the PDK
-cell models through calibration and 40 conversions of random input codes, and
-reports power in OpenSTA at 600 kHz from that VCD with 5 fF on every output.
+The power bench (``python3 -m isard.power``) takes the sequencer's power from
+the routed block. It runs ``flow/run_flow.sh`` in a folder of its own under the
+bench's run folder while the converter deck runs in ngspice. The routed netlist
+(``6_final.v``) is simulated in Icarus with the PDK cell models at unit delay
+through calibration and 40 conversions of random input codes
+(``tests/logic/tb_isard_sequencer_power.sv``), and the run must end in the same
+state as the RTL run of that testbench. OpenSTA (in openroad) then reads the
+routed database with its extracted SPEF and ``flow/constraint.sdc`` (20 fF on
+every output) at the typical corner (tt_025C_1v80), annotates every pin from
+the VCD and reports power at 600 kHz. Fill and tap cells have no Liberty view and add no power. The
+bench fails when the flow, either simulation or the power step fails, when the
+SPEF leaves a connected net without parasitics, or when the VCD misses a pin.
+
+The power of the routed block is listed below. Most of the rise over the
+1.515 uW of the synthesised netlist comes from the clock tree that the flow
+inserts (0.941 uW in five clkbuf_16 buffers), and the rest from the routed
+wiring and the port buffers.
 
 ================ =========
 Component        Power
 ================ =========
-internal         1.346 uW
-switching        0.168 uW
+internal         1.983 uW
+switching        0.754 uW
 leakage          0.001 uW
-total (logic_uw) 1.515 uW
+total (logic_uw) 2.738 uW
 ================ =========

@@ -2,7 +2,9 @@
 # flow.mk   sequencer OpenROAD flow target
 # ==============================================================================
 
+FLOW_WORK ?= build/flow
+
 .PHONY: flow
 
 flow:
-	bash flow/run_flow.sh
+	bash flow/run_flow.sh $(FLOW_WORK)

@@ -12,7 +12,12 @@ export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 # Yosys's abc can hang under a long TMPDIR when TERM is unset
 export TMPDIR=/tmp
 
-WORK=$ROOT/build/flow
+# Work folder from the first argument, then FLOW_WORK, then build/flow. Every
+# caller that runs beside another flow must pass a folder of its own, because
+# the run below empties it.
+WORK=${1:-${FLOW_WORK:-$ROOT/build/flow}}
+mkdir -p "$WORK"
+WORK=$(cd "$WORK" && pwd)
 RESULTS=$WORK/results/sky130hd/isard_sequencer/base
 LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 SDC=$ROOT/flow/constraint.sdc

@@ -8,6 +8,7 @@ import sys
 
 from isard import benchdeck, measure
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = benchdeck.PERIOD
 FRAME = 12 * PERIOD
 CLOCK_START = benchdeck.CLOCK_START
@@ -47,12 +48,32 @@ def analog_power(path, vdd, vref, vcm):
                                     [vdd, vref, vcm], start, stop)
 
 
-def logic_power():
-    result = subprocess.run(["make", "-s", "logic-power"], capture_output=True, text=True)
-    figures = measure.parse_figures(result.stdout)
-    if result.returncode != 0 or "logic_uw" not in figures:
-        raise measure.MeasureError("sequencer power run failed:\n" + result.stdout + result.stderr)
-    return figures["logic_uw"]
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+# The flow, the gate-level run and the power step of the routed sequencer run
+# beside ngspice. They stay in the bench's process group, so that the time
+# limit of the sign-off run stops them too.
+def start_logic(folder):
+    os.makedirs(folder, exist_ok=True)
+    output = open(os.path.join(folder, "sequencer_power.log"), "w")
+    process = subprocess.Popen([sys.executable, os.path.join(ROOT, "scripts", "sequencer_power.py"), folder],
+                               cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    return folder, output, process
+
+
+def finish_logic(started):
+    folder, output, process = started
+    returncode = process.wait()
+    output.close()
+    log = os.path.join(folder, "sequencer_power.log")
+    text = open(log).read()
+    figures = measure.parse_figures(text)
+    names = ("logic_internal_uw", "logic_switching_uw", "logic_leakage_uw", "logic_uw")
+    if returncode != 0 or any(name not in figures for name in names):
+        raise measure.MeasureError(f"sequencer power run failed, see {log}: {text.strip()}")
+    return {name: figures[name] for name in names}
 
 
 def main():
@@ -60,15 +81,30 @@ def main():
         env = benchdeck.environment()
         vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
         stop = CLOCK_START + 64 * PERIOD + (SETTLE_FRAMES + AVERAGE_FRAMES + 1) * FRAME
-        benchdeck.run(deck(env, os.getcwd(), stop), env["dir"], "power")
-        analog = analog_power(os.path.join(env["dir"], "power.txt"), vdd, vref, vcm)
-        logic = logic_power()
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # both runs are waited for, so that no flow outlives a failed deck
+    errors = []
+    logic_run = start_logic(os.path.join(os.path.abspath(env["dir"]), "sequencer"))
+    try:
+        benchdeck.run(deck(env, os.getcwd(), stop), env["dir"], "power")
+        analog = analog_power(os.path.join(env["dir"], "power.txt"), vdd, vref, vcm)
+    except measure.MeasureError as error:
+        errors.append(error)
+    try:
+        logic = finish_logic(logic_run)
+    except measure.MeasureError as error:
+        errors.append(error)
+    if errors:
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"analog_uw = {analog:.4f}")
-    print(f"logic_uw = {logic:.4f}")
-    print(f"total_uw = {analog + logic:.4f}")
+    for name, value in logic.items():
+        print(f"{name} = {value:.4f}")
+    print(f"total_uw = {analog + logic['logic_uw']:.4f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# rtl.mk   sequencer build, logic tests and power
+# rtl.mk   sequencer build and logic tests
 # ==============================================================================
 
 IVERILOG     ?= iverilog
@@ -7,7 +7,7 @@ VVP          ?= vvp
 RTL_SOURCES  := rtl/isard_sequencer.sv
 LOGIC_BENCHES := tb_isard_sequencer tb_isard_sequencer_reset
 
-.PHONY: rtl logic-report logic-test logic-power
+.PHONY: rtl logic-report logic-test
 
 # ------------------------------------------------------------------------------
 # Design compiled for ngspice d_cosim
@@ -49,10 +49,3 @@ logic-report: $(foreach b,$(LOGIC_BENCHES),build/rtl/tests/$(b).vvp)
 
 logic-test: logic-report
 	@grep -qx 'failures = 0' build/rtl/tests/failures.txt
-
-# ------------------------------------------------------------------------------
-# Power from OpenSTA
-# ------------------------------------------------------------------------------
-
-logic-power:
-	$(PYTHON) scripts/sequencer_power.py

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sequencer_power.py   sequencer power from Yosys, Icarus and OpenSTA
+# sequencer_power.py   routed sequencer power with parasitics
 # ==============================================================================
 
 import os
@@ -10,102 +10,184 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "rtl"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 LIBERTY = LIBRARY / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [LIBRARY / "verilog" / "primitives.v", LIBRARY / "verilog" / "sky130_fd_sc_hd.v"]
 
-PERIOD_NS = 1e3 / 0.6
-OUTPUT_LOAD_PF = 0.005
-
-NETLIST = BUILD / "isard_sequencer_synth.v"
-VCD = BUILD / "isard_sequencer_power.vcd"
+DESIGN = "isard_sequencer"
+RTL = ROOT / "rtl" / "isard_sequencer.sv"
+SDC = ROOT / "flow" / "constraint.sdc"
 BENCH = ROOT / "tests" / "logic" / "tb_isard_sequencer_power.sv"
+SCOPE = "tb_isard_sequencer_power/dut"
+RESULTS = Path("results") / "sky130hd" / DESIGN / "base"
+
+# The bench names its VCD relative to the folder it runs in
+VCD = Path("build") / "rtl" / "isard_sequencer_power.vcd"
+CLOSING = re.compile(r"^power run: .*$", re.MULTILINE)
 
 
-def run(command, log):
+class PowerError(Exception):
+    pass
+
+
+def run(step, command, log, cwd):
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run([str(part) for part in command], cwd=cwd,
+                                stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        sys.exit(f"{command[0]} failed, see {log}")
+        lines = Path(log).read_text().strip().splitlines()
+        last = f" ({lines[-1].strip()})" if lines else ""
+        raise PowerError(f"{step} failed{last}, see {log}")
 
 
 # ------------------------------------------------------------------------------
-# Synthesis
+# Routed design
 # ------------------------------------------------------------------------------
 
-def synthesise():
-    script = f"""
-read_liberty -lib {LIBERTY}
-read_slang rtl/isard_sequencer.sv
-synth -top isard_sequencer -flatten
-dfflibmap -liberty {LIBERTY} -dont_use *lpflow*
-abc -liberty {LIBERTY} -dont_use *lpflow*
-hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-setundef -zero
-opt_clean
-check -assert
-stat -liberty {LIBERTY}
-write_verilog -noattr -noexpr {NETLIST}
-"""
-    (BUILD / "synth.ys").write_text(script)
-    run(["yosys", "-q", "-l", str(BUILD / "synth.log"), "-s", str(BUILD / "synth.ys")],
-        BUILD / "synth.out")
+def route(work):
+    flow = work / "flow"
+    run("flow", ["bash", ROOT / "flow" / "run_flow.sh", flow], work / "flow.out", ROOT)
+    results = flow / RESULTS
+    for name in ("6_final.v", "6_final.odb", "6_final.spef"):
+        if not (results / name).is_file() or (results / name).stat().st_size == 0:
+            raise PowerError(f"no {name} in {results}")
+    return results
 
 
 # ------------------------------------------------------------------------------
-# Gate-level activity
+# Activity
 # ------------------------------------------------------------------------------
 
-def simulate():
-    program = BUILD / "power.vvp"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "tb_isard_sequencer_power",
-         "-I", str(BENCH.parent), "-o", str(program), str(BENCH), str(NETLIST)] + [str(path) for path in CELL_MODELS],
-        BUILD / "power_compile.log")
-    run(["vvp", "-n", str(program)], BUILD / "power_sim.log")
-    if not VCD.is_file() or VCD.stat().st_size == 0:
-        sys.exit(f"no activity written to {VCD}")
+def simulate(folder, sources, options):
+    vcd = folder / VCD
+    vcd.parent.mkdir(parents=True, exist_ok=True)
+    vcd.unlink(missing_ok=True)
+    program = folder / "power.vvp"
+    run(f"{folder.name} compile",
+        ["iverilog", "-g2012", *options, "-s", "tb_isard_sequencer_power", "-I", BENCH.parent,
+         "-o", program, BENCH, *sources], folder / "compile.log", folder)
+    run(f"{folder.name} simulation", ["vvp", "-n", program], folder / "simulation.log", folder)
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise PowerError(f"no activity written to {vcd}")
+    closing = CLOSING.search((folder / "simulation.log").read_text())
+    if not closing:
+        raise PowerError(f"bench stopped early, see {folder / 'simulation.log'}")
+    return vcd, closing.group(0)
+
+
+def activity(work, results):
+    # The RTL run is the reference for the gate-level one, so that a race in
+    # the unit-delay clock tree cannot pass as a valid activity.
+    _, expected = simulate(work / "rtl", [RTL], [])
+    vcd, routed = simulate(work / "routed", [results / "6_final.v", *CELL_MODELS],
+                           ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+    if routed != expected:
+        raise PowerError(f"routed netlist ends with '{routed}', RTL with '{expected}'")
+    return vcd
 
 
 # ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
 
-def analyse():
-    script = f"""
-read_liberty {LIBERTY}
-read_verilog {NETLIST}
-link_design isard_sequencer
-create_clock -name clk -period {PERIOD_NS:.3f} [get_ports clk]
-set_load {OUTPUT_LOAD_PF} [all_outputs]
-read_vcd -scope tb_isard_sequencer_power/dut {VCD}
+# Fill and tap cells of the database have no Liberty view and are left out of
+# the power sum. Driver pins whose net reaches no other pin or port carry no
+# parasitics, so they are counted and allowed for in the annotation check.
+POWER_SCRIPT = """\
+read_liberty {liberty}
+read_db {results}/6_final.odb
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {results}/6_final.spef
+read_vcd -scope {scope} {vcd}
+
+# openroad returns NULL as the net of an unconnected pin
+set dangling 0
+foreach pin [get_pins -hierarchical *] {{
+  if {{[get_property $pin direction] ne "output"}} continue
+  set net [get_nets -quiet -of_objects $pin]
+  if {{$net eq "" || $net eq "NULL"
+       || [llength [get_pins -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]] < 2}} {{
+    incr dangling
+  }}
+}}
+puts "dangling drivers $dangling"
+
+report_parasitic_annotation
+report_activity_annotation
 report_power -digits 6
-exit
 """
-    (BUILD / "power.tcl").write_text(script)
-    log = BUILD / "power_sta.log"
-    run(["sta", "-no_init", "-no_splash", "-exit", str(BUILD / "power.tcl")], log)
-    report = log.read_text()
-    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", report, re.MULTILINE)
+
+
+def analyse(work, results, vcd):
+    script = work / "power.tcl"
+    script.write_text(POWER_SCRIPT.format(liberty=LIBERTY, results=results, sdc=SDC, scope=SCOPE, vcd=vcd))
+    log = work / "power.log"
+    run("power analysis", ["openroad", "-no_init", "-no_splash", "-exit", script], log, work)
+    try:
+        return read_report(log.read_text())
+    except PowerError as error:
+        raise PowerError(f"{error}, see {log}") from error
+
+
+def count(pattern, text, what=None):
+    match = re.search(pattern, text, re.MULTILINE)
+    if match:
+        return int(match.group(1))
+    if what is None:
+        return 0
+    raise PowerError(f"no {what} in the power report")
+
+
+def read_report(text):
+    """Internal, switching, leakage and total power in W from the report."""
+    if re.search(r"^(Error|\[ERROR)", text, re.MULTILINE):
+        raise PowerError("errors in the power run")
+
+    dangling = count(r"^dangling drivers (\d+)$", text, "dangling driver count")
+    unannotated = count(r"^Found (\d+) unannotated drivers\.$", text, "parasitic annotation")
+    partial = count(r"^Found (\d+) partially unannotated drivers\.$", text, "parasitic annotation")
+    if unannotated > dangling or partial:
+        raise PowerError(f"SPEF leaves {unannotated - dangling} drivers without and {partial} partly without parasitics")
+
+    # report_activity_annotation leaves out the vcd row when nothing matched
+    annotated = count(r"^vcd\s+(\d+)$", text)
+    missing = count(r"^unannotated\s+(\d+)$", text, "activity annotation")
+    if annotated == 0 or missing:
+        raise PowerError(f"VCD sets {annotated} pins and misses {missing}")
+
+    match = re.search(r"^Total" + 4 * r"\s+(\S+)", text, re.MULTILINE)
     if not match:
-        sys.exit(f"no total in the power report, see {log}")
-    internal, switching, leakage, total = (float(value) for value in match.groups())
-    if abs(internal + switching + leakage - total) > 1e-3 * max(total, 1e-12):
-        sys.exit(f"power report does not add up, see {log}")
-    return internal, switching, leakage, total
+        raise PowerError("no total in the power report")
+    try:
+        internal, switching, leakage, total = (float(value) for value in match.groups())
+    except ValueError as error:
+        raise PowerError(f"garbled total in the power report: {match.group(0)}") from error
+    if min(internal, switching, leakage) < 0 or total <= 0 \
+            or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise PowerError("power report does not add up")
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
-def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    synthesise()
-    simulate()
-    internal, switching, leakage, total = analyse()
-    print(f"logic_internal_uw = {internal * 1e6:.4f}")
-    print(f"logic_switching_uw = {switching * 1e6:.4f}")
-    print(f"logic_leakage_uw = {leakage * 1e6:.4f}")
-    print(f"logic_uw = {total * 1e6:.4f}")
+def main(argv):
+    if len(argv) != 2:
+        print("usage: sequencer_power.py WORK_FOLDER", file=sys.stderr)
+        return 2
+    work = Path(argv[1]).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        results = route(work)
+        power = analyse(work, results, activity(work, results))
+    except PowerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"logic_internal_uw = {power['internal'] * 1e6:.4f}")
+    print(f"logic_switching_uw = {power['switching'] * 1e6:.4f}")
+    print(f"logic_leakage_uw = {power['leakage'] * 1e6:.4f}")
+    print(f"logic_uw = {power['total'] * 1e6:.4f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))
