@@ -44,6 +44,24 @@ PYTHON_EXE ?= python3
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUTS) --out doc/figures
 
+# schematic plots of the datasheet, through xschem and rsvg-convert (librsvg2-bin)
+.PHONY: schematic-png
+schematic-png:
+	$(PYTHON) scripts/schematic_png.py --out doc/figures
+
+# curves of the datasheet from the model records and bench runs, in their own
+# virtual environment because only they need matplotlib
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/ready: requirements-plots.txt
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	@touch $@
+
+.PHONY: datasheet-plots
+datasheet-plots: $(PLOTS_VENV)/ready
+	$(PLOTS_VENV)/bin/python scripts/datasheet_plots.py
+
 build/layout/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > magic.log 2>&1 \
@@ -119,6 +137,19 @@ crossings: all
 	done; wait
 	grep -h "^row" build/crossings/*.log
 
+# Model bench at each corner, then the long model records from its parameters
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: model-records
+model-records: all
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/isard_adc.toml model --corner $$corner --samples 0 \
+			--out build/model/$$corner > build/model/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^row" build/model/*.log
+	$(PYTHON) -m isard.records build/model | tee build/model/records.txt
+
 # ------------------------------------------------------------------------------
 # Sequencer, capacitor array and flow rules
 # ------------------------------------------------------------------------------
@@ -130,9 +161,6 @@ include flow/flow.mk
 # generated benches and schematics
 benches/strike.sp: scripts/strike_bench.py
 	$(PYTHON) scripts/strike_bench.py > $@
-
-cells/comparator/comparator.sch: cells/comparator/comparator.py scripts/xschem_writer.py
-	$(PYTHON) cells/comparator/comparator.py
 
 cells/trim_array/trim_array.sch: cells/trim_array/trim_array.py scripts/xschem_writer.py $(wildcard cells/trim_array/trim_array.tcl)
 	$(PYTHON) cells/trim_array/trim_array.py

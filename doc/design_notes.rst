@@ -284,6 +284,38 @@ Strike on vg just before the sampling instant.
    The spike on vg decays through the bootstrap PMOS into the boost capacitor, so its area is about the strike charge times that device's resistance, and a wider bootstrap PMOS is the direct cure; the 8 um device raised the oxide stress (above) and was taken back.
    Both instants are among the eight vg strikes of the binding bench.
 
+2.9 Model and schematics
+------------------------
+
+Bottom-plate current counted the bottom wiring.
+   The first cut of the model bench took each bit's capacitance from the AC current of a 1 V source on its bottom plate, which also charges that plate's wire estimate to vss (10 to 138 fF), so the top plate's total came out different for every bit.
+   Each bit's share of the top plate is now read from the top plate's AC voltage with that bit driven, and the total from 1 A into the top plate, which the bottom wiring does not touch.
+
+Tracking run shorter than its last hold.
+   The tracking deck stopped at the end of its sixth frame, before the instant at which the last frame's hold drift is read, so the bench failed with a time outside the waveform.
+   The stop time now follows the last sampling instant.
+
+Hold-step ceiling.
+   The tracking deck with a 10 ns ceiling on the time step took 239 s and with 50 ns 152 s at tt; the time constants agreed within 0.01 % (19.31, 19.33 and 19.03 ns at 0.25, 0.75 and 1.25 V), so the bench uses 50 ns.
+
+A low input after a high one reads one LSB high at ff_hot.
+   In the model bench's converter run at ff_hot the inputs at 0.5, 139.5 and 470.5 LSB read one code high, each in the frame after a high input, while the model, with a trimmed offset of 0.4 mV (0.29 LSB at the input, reading low) and a hold drift of 0.02 LSB, gave the ideal codes; the agreement there is 1 LSB, at its limit.
+   A ``signoff sim`` of the convert bench at ff_hot after the schematics were redrawn gave the same codes (1023, 1, 862, 140, 733, 291, 612, 471), an error of 1 LSB against the 3 LSB row, where the clean-clone CI run of commit 53f692d read all eight exactly.
+   The redrawn bit switch lists the same devices in another order (netgen and the sorted device lines match), so the circuit is the same and the three conversions sit within the simulator's numerical noise of a code edge.
+   The model has no term for what a large step leaves behind in the next frame (vcm and top-plate recovery, kickback), which the plan budgets at 0.3 LSB at ff_hot; the figure is recorded here, and both rows are met.
+
+Routed sequencer power.
+   The sequencer's power now comes from the routed sequencer of the power bench's own flow run, with its parasitics, under the activity of the same testbench: 2.74 uW against 1.51 uW from the synthesised netlist with estimated loads.
+   The clock tree that the flow inserts (five clkbuf_16 buffers for about 50 flops) takes 0.94 uW of it, and the 20 fF output loads of the flow's constraints, against 5 fF before, about 0.04 uW.
+   A unit-delay simulation of a routed netlist can race through the clock tree, so the gate-level run is checked against the RTL run of the same testbench, and the bench fails when they differ.
+   Output pins with no load or no net (unused half-adder outputs, the clock tree's dummy loads, a tie cell) have no parasitics, and OpenSTA reports them as not annotated; the power step counts these pins and fails only on any other gap.
+
+Schematic wiring in xschem.
+   xschem names a net only from a label or pin symbol, and a lab attribute on a wire is ignored, so each internal net of the redrawn cells carries one wire label to keep the names that benches probe (xgate.cap_top, xcmp.out_p).
+   xschem joins any pin that lies on a wire, also mid-segment, so wires are split at each junction and every crossing was checked by the netlist alone.
+   Each redrawn netlist matches the one it replaced in netgen ("Circuits match uniquely": comparator 35 devices, gate generator 55, sample driver 11, bit switch 29) and in its sorted device lines, and the drawn cells keep their LVS match.
+   The first PNG export cut off the banner, because xschem's selection box leaves out free text; the script now passes explicit export coordinates.
+
 3. Strike sweep
 ===============
 

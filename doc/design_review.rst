@@ -27,7 +27,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - At ss_cold the plain top-plate NMOS cannot return the top plate to vcm after a 1.5 V input step within the track phase, and its conductance during tracking gives HD2 near -50 dBc.
      - high
      - vcm at 0.6 V, the DAC at mid-code before each track phase (top-plate step limited to about 0.65 V), switch sized for that step at ss_cold, and the sampling edge inside calibration.
-     - ``convert`` inputs alternate low and high at every corner. ``track`` contains sample_driver. The tracking HD2 of the model is not built yet.
+     - ``convert`` inputs alternate low and high at every corner. ``track`` contains sample_driver. The ``model`` bench measures the input network's tracking time constant at three levels on rising and falling ramps and prints the tracking term's HD2 at every corner (-95.7 dBc at tt, ``make model-records`` runs, design notes, section 6).
    * - R3
      - Six complementary trim bits cannot give both a 1 mV step at ff_hot and a 25 mV range at ss_cold, and code 32 left half a step of imbalance.
      - high
@@ -52,7 +52,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - SNDR terms were not referred to the input through the top-plate attenuation, and were taken at the wrong corner.
      - medium
      - Every term referred through the attenuation at its worst corner (ff_hot, low capacitance).
-     - Model bench, not built yet.
+     - The ``model`` bench prints the attenuation (0.936 at ff_hot to 0.962 at ss_hot) and each term referred to the input at every corner; the comparator term is 160 uV at ff_hot, the largest (design notes, section 6).
    * - R8
      - At ff_hot the DC budget summed to 3.13 LSB with uncalibrated injection and a 2 mV trim residual.
      - high
@@ -62,7 +62,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - The model's agreement run compared a noiseless transistor run with a model that lacked injection, leakage and kickback.
      - medium
      - The agreement run has noise and mismatch off and takes its offset terms from block benches at the corner.
-     - Model bench, not built yet.
+     - The ``model`` bench's agreement run has noise and mismatch off, takes the trimmed offset (sampled injection included) from a trim pass and the hold drift from its tracking run at the corner, and prints both with agreement_lsb: 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_hot.
    * - R10
      - The CPU budget left out the model bench.
      - medium
@@ -115,11 +115,21 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - high
      - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours. The capacitor array is one kit capacitor a bit (about 2000 fewer equations), the converter benches use device bypass, and each trim driver is one finger (76 extracted transistors instead of 152). CI is still above 30 minutes, listed in ``signoff/pending`` (ci_time).
      - Run times on the extracted core and the clean-clone CI run of commit 53f692d (54 minutes, exit 0) in the design notes, section 5.
+   * - L3
+     - A planted model fault of one unit missing from a bit, or of doubled comparator noise, lands within about 0.5 dB of the 55 dB row, and model_agreement cannot see either, because it runs with noise off and reads the same capacitances as the model.
+     - high
+     - The planted fault crosses the bottom plates of bits 3 and 2 in the hand-written core netlist. The model reads the array as drawn, so by its own arithmetic the converter's codes for the inputs at 612.5 and 470.5 LSB move to 616 and 474 while the model's stay, an agreement of 4 LSB against the 1 LSB row. The same swap inside the array would take the model's SNDR to 46.2 dB.
+     - ``signoff sim`` of the ``model`` bench at tt on a patched copy: agreement_lsb 4, codes 616 and 474 as predicted. The faults stage of every CI run.
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
      - medium
      - A 12 fF bus estimate went on each latch node of the trim array's schematic before resizing. The input pair grew to 10/2 um (sigma from the pair 3.4 mV) and the range rose to 39.4 mV at ss_cold with the estimate. The drawn, interleaved array carries about 20 fF a node.
      - ``trim_span`` and the 16-sample ``trim`` row at every corner in CI, ``make offset-64`` outside CI, both on the extracted comparator and trim array.
+   * - L5
+     - The flow script deletes and rewrites build/flow, so a power bench reading the routed sequencer from there finds nothing in a clean clone, or reads it while the flow bench deletes it, since benches run side by side.
+     - medium
+     - The flow script takes its work folder from its caller, and the power bench runs its own flow in its run folder beside its ngspice run, then OpenSTA on the routed netlist with its parasitics under the sequencer's testbench activity.
+     - ``power`` at tt: 2.74 uW for the sequencer from the routed netlist, the flow finishing in 3.4 minutes beside a 12.5-minute transient (``signoff sim``, design notes, section 2.9). ``flow`` in CI keeps build/flow.
    * - P1
      - Only the capacitor array carried wire estimates, so the nets between cells and the schematic cells ran without wiring.
      - medium

@@ -42,16 +42,27 @@ def sequencer_model(root):
 
 def run(deck_text, folder, name):
     """Runs one deck in its folder and returns the log; any ngspice error fails."""
+    return finish(start(deck_text, folder, name))
+
+
+def start(deck_text, folder, name):
+    """Starts one deck in its folder; finish() waits for it."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
     # the bench's own time limit in the sign-off configuration bounds the run
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(text)
-    if result.returncode != 0 or FAILURE.search(text):
+    output = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT, text=True)
+    return name, log, output, process
+
+
+def finish(started):
+    name, log, output, process = started
+    returncode = process.wait()
+    output.close()
+    text = open(log).read()
+    if returncode != 0 or FAILURE.search(text):
         raise measure.MeasureError(f"{name}: ngspice failed, see {log}")
     return text
 

@@ -58,14 +58,19 @@ def read_converter(path, vdd, vref, extra=()):
     return time, waves, period, strobes, cycles
 
 
-def convert(folder, vdd, vref, count=8):
-    time, waves, period, strobes, cycles = read_converter(os.path.join(folder, "convert.txt"), vdd, vref)
+def converted(path, vdd, vref, count=8):
+    """Codes of the first count frames, their held inputs and ideal codes, and the calibration cycles."""
+    time, waves, period, strobes, cycles = read_converter(path, vdd, vref)
     if len(strobes) < count:
         raise measure.MeasureError(f"{len(strobes)} codes, expected {count}")
     strobes = strobes[:count]
     inputs = sampled_inputs(time, waves["vin_source"], strobes, period, vref)
     expected = [measure.ideal_code(vin, vref) for vin in inputs]
-    codes = [code for _, code in strobes]
+    return [code for _, code in strobes], inputs, expected, cycles
+
+
+def convert(folder, vdd, vref, count=8):
+    codes, _, expected, cycles = converted(os.path.join(folder, "convert.txt"), vdd, vref, count)
     for index, (code, want) in enumerate(zip(codes, expected)):
         print(f"code_{index} = {code}")
         print(f"expected_{index} = {want}")
