@@ -88,7 +88,7 @@ ff_hot   ff      1.98    105    low
 
 The table below gives each row of the specification with its figure at each corner, and the run and view that made it.
 "Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
-"CI run" is the whole ``.ci/run`` of commit 53f692d on a clean clone with an empty home folder (design notes, section 5), and "model runs" are the ``make model-records`` runs of the model bench at the four corners (design notes, section 6).
+"CI run" is the whole ``.ci/run`` of commit c084109 on a clean clone with an empty home folder (design notes, section 6); the ``make model-records`` runs of the model bench (design notes, section 5) gave the same model figures.
 A dash marks a corner at which the row is not set.
 
 .. list-table::
@@ -106,7 +106,7 @@ A dash marks a corner at which the row is not set.
      - 0
      - 0
      - 0
-     - 0
+     - 1
      - convert, CI run
      - extracted core
    * - calibration_cycles (at most 64)
@@ -135,12 +135,12 @@ A dash marks a corner at which the row is not set.
      - \-
      - \-
      - \-
-     - power, section 5.1
+     - power, CI run, section 5.1
      - extracted core, routed sequencer
    * - offset_trimmed (at most 2 mV, 16 samples)
      - 0 to 0.4 mV
      - 0 to 0.4 mV
-     - 0 to 0.4 mV
+     - 0 mV
      - 0 to 0.4 mV
      - trim, CI run
      - extracted comparator and trim array
@@ -170,21 +170,21 @@ A dash marks a corner at which the row is not set.
      - 61.41 dB
      - 61.29 dB
      - 61.33 dB
-     - model, model runs
+     - model, CI run
      - model on extracted-core block runs
    * - sndr_stretch (at least 58 dB)
      - 61.75 dB
      - 61.41 dB
      - 61.29 dB
      - 61.33 dB
-     - model, model runs
+     - model, CI run
      - model on extracted-core block runs
    * - model_agreement (at most 1 LSB)
      - 0
      - 0
      - 0
      - 1
-     - model, model runs
+     - model, CI run
      - model against the extracted core
    * - trim_step, own row (at most 1 mV)
      - 0.44 mV
@@ -219,7 +219,7 @@ A dash marks a corner at which the row is not set.
 ---------
 
 The power row counts the converter's supply, reference and vcm currents from a transient of the whole converter at tt, averaged over four frames after calibration, and the sequencer's power from OpenSTA on the routed sequencer with its parasitics, under the activity of the sequencer's power testbench.
-The table below gives the parts from ``signoff sim signoff/isard_adc.toml power --corner tt`` on the extracted core, run once in this state of the design.
+The table below gives the parts from the CI run on the extracted core; a ``signoff sim`` of the power bench before it gave the same figures.
 
 ===================================== =========
 Part                                  uW
@@ -368,7 +368,7 @@ Each has its own configuration of kind analog with one row on the block alone, a
      - 139.8 x 108.1
      - boost ratio at vin 1.5 V, at least 0.9
      - 0.924
-     - 0.925
+     - 0.921
      - 0.920
    * - sample_driver
      - 34.05 x 15.2
@@ -401,7 +401,7 @@ The items below are open, and each stands in ``signoff/pending``, which CI print
 - At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
 - The 64-sample offset run outside CI was run at tt only: 0 to 0.4 mV after trim, untrimmed sigma 7.4 mV (design notes, section 2.7).
 - In a trim run with coarser time steps than the bench uses, the comparator output fell at the start of a rising clock edge, before the sequencer took it, and a trim bit was lost; the cause is not found (design notes, section 2.7).
-- CI takes longer than the 30 minutes aimed at on 8 cores (design notes, section 5).
+- CI takes longer than the 30 minutes aimed at on 8 cores (design notes, section 6).
 
 The limits below are met rows with little margin, recorded here and not listed as open.
 

@@ -301,6 +301,7 @@ Hold-step ceiling.
 A low input after a high one reads one LSB high at ff_hot.
    In the model bench's converter run at ff_hot the inputs at 0.5, 139.5 and 470.5 LSB read one code high, each in the frame after a high input, while the model, with a trimmed offset of 0.4 mV (0.29 LSB at the input, reading low) and a hold drift of 0.02 LSB, gave the ideal codes; the agreement there is 1 LSB, at its limit.
    A ``signoff sim`` of the convert bench at ff_hot after the schematics were redrawn gave the same codes (1023, 1, 862, 140, 733, 291, 612, 471), an error of 1 LSB against the 3 LSB row, where the clean-clone CI run of commit 53f692d read all eight exactly.
+   The clean-clone CI run of commit c084109 gave the same codes in its convert and model benches at ff_hot.
    The redrawn bit switch lists the same devices in another order (netgen and the sorted device lines match), so the circuit is the same and the three conversions sit within the simulator's numerical noise of a code edge.
    The model has no term for what a large step leaves behind in the next frame (vcm and top-plate recovery, kickback), which the plan budgets at 0.3 LSB at ff_hot; the figure is recorded here, and both rows are met.
 
@@ -392,25 +393,49 @@ The table below gives what was run; the converter bench at ss_cold is the CI run
 The ss_cold blocks were run in CI at that corner (``convert``, ``track``, ``trim``, ``trim_span``, and the cell configurations).
 The comparator's wrong decisions at ff_passives_high come from its untrimmed flip level; the converter trims it, but the comparator's own row misses at that crossing, which stands in ``signoff/pending``, as do the runs not made.
 
-5. Run times
+5. Model records
+================
+
+``make model-records`` ran the model bench at tt, ss_cold, ss_hot and ff_hot (``signoff sim``, extracted core, each corner's block runs beside its converter run) and then the long records of the model on the parameters that each run wrote.
+The runs were made while the schematics of the comparator, gate generator, sample driver and bit switch were being redrawn; the netlists that they simulated were read back afterwards and match the final ones device for device.
+The table below gives the long records: DNL and INL over 200 mismatch seeds with noise off, and the SNDR of a 4096-point record over 10 seeds with noise and mismatch on.
+
+======== ========= ========= ========= ========= =========== ============
+Corner   DNL max   DNL p99   INL max   INL p99   SNDR min    SNDR mean
+======== ========= ========= ========= ========= =========== ============
+tt       0.421     0.403     0.304     0.232     61.34 dB    61.52 dB
+ss_cold  0.416     0.399     0.305     0.232     61.51 dB    61.67 dB
+ss_hot   0.428     0.410     0.305     0.232     61.29 dB    61.46 dB
+ff_hot   0.432     0.415     0.305     0.234     60.99 dB    61.14 dB
+======== ========= ========= ========= ========= =========== ============
+
+Every record meets its row, and no failure was found in them.
+The SNDR is set by quantization (423 uV), with the comparator's estimated noise (64 to 160 uV at the input), mismatch (53 uV), kT/C (31 to 52 uV) and tracking (under 12 uV) below it, so the model gives about 6 dB over the 55 dB row and 3 dB over the stretch row at every corner.
+The plan's budget put the comparator at 370 uV; the .noise estimate is lower because the comparator integrates for 25 ns at tt with a 10/2 um input pair.
+The model's own faults: with bits 3 and 2 swapped in the array the model gives 46.2 dB at tt, with bit 2 at half its units 51.4 dB, and with one unit missing from bit 8 56.7 dB (1024 codes, seed 1), which is why the planted model fault is a crossing of two bit plates (plan review, finding L3).
+
+6. Run times
 ============
 
-A whole ``.ci/run`` of commit 53f692d on a clean clone, with an empty home folder and nothing else running on the machine until its faults stage (a four-sample trim run overlapped that), exited 0 after 3261 s (54 minutes); the converter configuration's spec stage took 2948 s and its faults 222 s.
+A whole ``.ci/run`` of commit c084109 on a clean clone, with an empty home folder and nothing else running on the machine, exited 0 after 4873 s (81 minutes).
+Every configuration ended SIGNOFF PASS: the converter configuration passed all 17 of its spec items in 3448 s and caught its three planted faults in 1316 s, of which the crossed bit plates took 1313 s (the model bench at four corners, two at a time, 10 to 12 minutes each, agreement 4 LSB at every corner with codes 616 and 474 as predicted) and the other two 450 s and 2 s beside it.
 The table below gives each bench's wall time from its run folder (first file to last), with up to eight simulations at once, on the extracted core.
 On this machine a run with seven others beside it takes about twice the CPU time of the same run alone.
 
 ============== ================= ================================================
 Bench          Wall time (min)   Run
 ============== ================= ================================================
-convert        14.7 to 16.2      each corner, eight conversions, 152 cycles
-strike         27 to 30          each corner and charge, seventeen frames
-power          13.7              tt, with OpenSTA for the sequencer
-trim           1.6 to 2.3        a sample, trimmed pass and code-128 pass
-track          3.4 to 4.2        each of seven runs
-trim_span      4.1 to 4.6        each corner
-flow           3.6               the sequencer's OpenROAD flow
+convert        14.9 to 18.0      each corner, eight conversions, 152 cycles
+strike         24.5 to 26.5      each corner and charge, seventeen frames
+model          13.7 to 14.7      each corner: its converter run of 152 cycles, with the array, noise, tracking and trim runs beside it (about 3 minutes of them)
+power          13.2              tt, with the sequencer's own flow beside it (3.4 minutes)
+trim           1.3 to 4.5        a sample, trimmed pass and code-128 pass, with the wider passes where the offset lies outside the narrow ones
+track          3.4 to 4.0        each of seven runs
+trim_span      5.5 to 5.9        each corner
+flow           4.5               the sequencer's OpenROAD flow
 ============== ================= ================================================
 
-The project's CI run of the commit before these changes took 4710 s; in an earlier clean-clone run, sampled every 15 s, a convert run took 24 to 26 CPU minutes, a strike run 42 to 48 and a trim sample 5.4, under the same load.
-Summed, the benches of the run above take about 355 minutes of wall time in their slots, about 44 minutes on 8 slots, so the spec stage cannot come near 30 minutes without cutting the strike and trim benches further: each strike run simulates the 51-cycle calibration and seventeen frames, and each of the 64 trim samples a calibration in its trimmed pass.
-The whole CI run of the final commit is not recorded here.
+Summed, the benches take about 445 minutes of wall time in their slots, about 56 minutes on 8 slots, and the model fault adds 22 minutes after them, so CI is well above the 30 minutes aimed at and the 45 allowed; it stands in ``signoff/pending`` (ci_time).
+The largest parts are the four strike runs (each the 51-cycle calibration and seventeen frames), the 64 trim samples, and the three converter runs of 152 cycles at each corner (convert, model) with the power run.
+Cuts not yet made: one track-delay and hold generator shared by the eleven bit switches in place of eleven copies (a third of the converter's transistors, a change of the architecture that goes to review first), the model bench's converter run split in two shorter runs beside each other, and fewer frames in the strike runs by striking both nodes in one frame where the strikes cannot interact.
+The earlier run of commit 53f692d took 3261 s (spec stage 2948 s, faults 222 s) before the model bench and its fault were added.

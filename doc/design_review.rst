@@ -27,7 +27,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - At ss_cold the plain top-plate NMOS cannot return the top plate to vcm after a 1.5 V input step within the track phase, and its conductance during tracking gives HD2 near -50 dBc.
      - high
      - vcm at 0.6 V, the DAC at mid-code before each track phase (top-plate step limited to about 0.65 V), switch sized for that step at ss_cold, and the sampling edge inside calibration.
-     - ``convert`` inputs alternate low and high at every corner. ``track`` contains sample_driver. The ``model`` bench measures the input network's tracking time constant at three levels on rising and falling ramps and prints the tracking term's HD2 at every corner (-95.7 dBc at tt, ``make model-records`` runs, design notes, section 6).
+     - ``convert`` inputs alternate low and high at every corner. ``track`` contains sample_driver. The ``model`` bench measures the input network's tracking time constant at three levels on rising and falling ramps and prints the tracking term's HD2 at every corner (-95.7 dBc at tt, ``make model-records`` runs, design notes, section 5).
    * - R3
      - Six complementary trim bits cannot give both a 1 mV step at ff_hot and a 25 mV range at ss_cold, and code 32 left half a step of imbalance.
      - high
@@ -52,7 +52,7 @@ Where no test covers a finding yet, the reason is given and the item stands in `
      - SNDR terms were not referred to the input through the top-plate attenuation, and were taken at the wrong corner.
      - medium
      - Every term referred through the attenuation at its worst corner (ff_hot, low capacitance).
-     - The ``model`` bench prints the attenuation (0.936 at ff_hot to 0.962 at ss_hot) and each term referred to the input at every corner; the comparator term is 160 uV at ff_hot, the largest (design notes, section 6).
+     - The ``model`` bench prints the attenuation (0.936 at ff_hot to 0.962 at ss_hot) and each term referred to the input at every corner; the comparator term is 160 uV at ff_hot, the largest (design notes, section 5).
    * - R8
      - At ff_hot the DC budget summed to 3.13 LSB with uncalibrated injection and a 2 mV trim residual.
      - high
@@ -114,7 +114,7 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - The model bench, its fault, two more faults and four cell configurations would take CI near 40 minutes before extraction slows anything, and the trim bench alone took about 100 CPU-minutes.
      - high
      - The trim bench measures the trimmed offset in one pass of 12 decisions after the calibration and the untrimmed one in a pass of 24 decisions inside the calibration, with wider passes only when the offset lies outside. Its breakpoints lie on decision cycles only; the converter benches take a breakpoint every 8 ns. The circuit fault aims at input_switch_on (three short track runs), the logic fault at the logic bench. The first whole CI run on the extracted core, before these changes, did not finish in two hours. The capacitor array is one kit capacitor a bit (about 2000 fewer equations), the converter benches use device bypass, and each trim driver is one finger (76 extracted transistors instead of 152). CI is still above 30 minutes, listed in ``signoff/pending`` (ci_time).
-     - Run times on the extracted core and the clean-clone CI run of commit 53f692d (54 minutes, exit 0) in the design notes, section 5.
+     - Run times on the extracted core and the clean-clone CI runs of commit 53f692d (54 minutes, exit 0) and of commit c084109 with the model bench and its fault (81 minutes, exit 0, every configuration SIGNOFF PASS) in the design notes, section 6.
    * - L3
      - A planted model fault of one unit missing from a bit, or of doubled comparator noise, lands within about 0.5 dB of the 55 dB row, and model_agreement cannot see either, because it runs with noise off and reads the same capacitances as the model.
      - high

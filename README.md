@@ -24,23 +24,23 @@ Every device is a 1.8 V device and no block draws static bias current.
 The table below gives the main figures; the datasheet (section 5) gives each row at every corner with its run and view.
 "Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
 Rows not met or not built yet are listed in `signoff/pending`.
-"Clean-clone CI run" is a whole `.ci/run` of commit 53f692d on a clean clone with an empty home folder (exit 0, 54 minutes on 8 cores; design notes, section 5).
+"Clean-clone CI run" is a whole `.ci/run` of commit c084109 on a clean clone with an empty home folder (design notes, section 6).
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold, ss_hot and ff_hot | convert, clean-clone CI run | extracted core |
+| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_hot | convert, clean-clone CI run | extracted core |
 | calibration_cycles | at most 64 cycles | 51 at every corner | convert, clean-clone CI run | extracted core |
 | strike_250fc | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
 | strike_500fc (stretch) | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
-| power | under 12 uW | 5.27 uW (2.53 analog, 2.74 sequencer from its routed netlist) | power, tt, `signoff sim` of this design | extracted core, routed sequencer |
+| power | under 12 uW | 5.27 uW (2.53 analog, 2.74 sequencer from its routed netlist) | power, tt, clean-clone CI run | extracted core, routed sequencer |
 | offset_trimmed | at most 2 mV | 0 to 0.4 mV at tt, ss_cold, ss_hot and ff_hot (16 samples each) | trim, clean-clone CI run | extracted comparator and trim array |
 | offset_untrimmed (reported) | none | sigma 8.6 mV at tt, 5.1 mV at ss_cold, 9.2 mV at ss_hot, 15.5 mV at ff_hot | trim, clean-clone CI run | extracted comparator and trim array |
 | input_switch_on | at most 0.5 LSB | 0.00006 to 0.0006 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, clean-clone CI run | extracted gate generator and sample driver |
 | gate_startup | at most 12 cycles | 1.32 to 1.35 cycles at every corner | track, clean-clone CI run | extracted gate generator and sample driver |
 | trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.54 mV at ff_hot, 33.1 mV at ss_cold | trim_span, clean-clone CI run | extracted comparator and trim array |
-| cell rows | see the datasheet, section 6 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
-| sndr (and sndr_stretch) | at least 55 dB (58 dB) | 61.29 dB at ss_hot, the lowest of the four corners | model, `make model-records` runs | model on block runs of the extracted core |
-| model_agreement | at most 1 LSB | 0 at tt, ss_cold and ss_hot, 1 at ff_hot | model, `make model-records` runs | model against the extracted core |
+| cell rows | see the datasheet, section 9 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
+| sndr (and sndr_stretch) | at least 55 dB (58 dB) | 61.29 dB at ss_hot, the lowest of the four corners | model, clean-clone CI run | model on block runs of the extracted core |
+| model_agreement | at most 1 LSB | 0 at tt, ss_cold and ss_hot, 1 at ff_hot | model, clean-clone CI run | model against the extracted core |
 
 ## Setting up
 
