@@ -57,6 +57,15 @@ def start(deck_text, folder, name):
     return name, log, output, process
 
 
+def stop(started):
+    """Ends a started deck that is still running, after a failure elsewhere."""
+    _, _, output, process = started
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    output.close()
+
+
 def finish(started):
     name, log, output, process = started
     returncode = process.wait()

@@ -282,8 +282,7 @@ def run(env, root):
     try:
         return figures(env, root, converter, convert_path)
     finally:
-        if converter[3].poll() is None:
-            converter[3].kill()
+        benchdeck.stop(converter)
 
 
 def figures(env, root, converter, convert_path):
