@@ -3,8 +3,14 @@
 # ==============================================================================
 
 PDK_ROOT  ?= /opt/pdk
+PDK       := sky130A
 PYTHON    ?= python3
-XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Magic's and xschem's start-up files take the kit from the environment;
+# without it Magic looks for the kit under the home folder.
+export PDK_ROOT PDK
+
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM    := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS     := $(notdir $(wildcard cells/*))
@@ -32,7 +38,7 @@ build/cells/%.spice: cells/$$*/$$*.sch
 
 # Each drawn cell has cells/CELL/CELL.tcl, run in its own folder so that the
 # subcells of two layouts never share a name.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).tcl),build/layout/$(c)/$(c).gds))
 
 layout: $(LAYOUTS)
@@ -137,16 +143,16 @@ crossings: all
 	done; wait
 	grep -h "^row" build/crossings/*.log
 
-# Model bench at each corner, then the long model records from its parameters
+# Model bench at each corner, then the long model records from its parameters.
+# Each model bench runs two simulations, so two corners run at a time.
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: model-records
 model-records: all
 	@mkdir -p build/model
-	for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/isard_adc.toml model --corner $$corner --samples 0 \
-			--out build/model/$$corner > build/model/$$corner.log 2>&1 & \
-	done; wait
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 2 -I CORNER sh -c \
+		'signoff sim signoff/isard_adc.toml model --corner CORNER --samples 0 \
+			--out build/model/CORNER > build/model/CORNER.log 2>&1'
 	grep -h "^row" build/model/*.log
 	$(PYTHON) -m isard.records build/model | tee build/model/records.txt
 

@@ -1,6 +1,6 @@
-gate generator boost ratio at vin = 1.5 V
+gate generator boost ratio and rise time at vin = 1.5 V
 * ==============================================================================
-* gate_generator_boost.sp   boost ratio of the gate generator
+* gate_generator_boost.sp   boost ratio and rise time of the gate generator
 * ==============================================================================
 
 .param tclk  = {1/600k}
@@ -93,6 +93,14 @@ let boost4 = vg4 - vin4
 compose boost_levels values $&boost0 $&boost1 $&boost2 $&boost3 $&boost4
 let boost_ratio = vecmin(boost_levels) / vdd_level
 print boost_ratio
+
+* Rise of vg, 10 to 90 % of its level, in the track phase from 27.5 us
+let vg_low_mark  = 0.1 * vg3
+let vg_high_mark = 0.9 * vg3
+meas tran vg_t10 when v(vg)=$&vg_low_mark  rise=1 from=27.4u
+meas tran vg_t90 when v(vg)=$&vg_high_mark rise=1 from=27.4u
+let vg_rise_ns = (vg_t90 - vg_t10) * 1e9
+print vg_rise_ns
 .endc
 
 .end

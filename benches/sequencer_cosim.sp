@@ -21,6 +21,10 @@ rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0 {2.75*tclk-1n} 0 {2.75*tclk+1n} {vdd})
 rrst  rst_s rst_n 50
 
+* Order delay of the track timing cell, 40 ns after each clock edge
+vlate late_s 0 pulse(0 {vdd} {0.5*tclk-1n+40n} 2n 2n {0.5*tclk-2n} {tclk})
+rlate late_s clk_late 50
+
 * ------------------------------------------------------------------------------
 * Comparator stand-in
 * ------------------------------------------------------------------------------
@@ -58,7 +62,7 @@ rcomp comp_s comp 1k
 * Sequencer
 * ------------------------------------------------------------------------------
 
-xseq vdd vss clk rst_n comp sample track comp_en
+xseq vdd vss clk rst_n comp clk_late sample track comp_en
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cal_done
@@ -101,11 +105,13 @@ let trim_code = (128*level_trim7 + 64*level_trim6 + 32*level_trim5 + 16*level_tr
 * First frame
 let t_frame = t_cal_done - 10e-9
 meas tran t_track_on when v(track)=$&half rise=1
+meas tran t_frame_sample when v(sample)=$&half rise=1 td=$&t_frame
 meas tran t_frame_release when v(sample)=$&half fall=1 td=$&t_frame
 meas tran t_comp_enable when v(comp_en)=$&half rise=1 td=$&t_frame
 meas tran t_valid_on when v(valid)=$&half rise=1
 meas tran t_valid_off when v(valid)=$&half fall=1
 let track_cycles = (t_track_on - t_cal_done)/period
+let sample_cycles = (t_frame_sample - t_cal_done)/period
 let release_cycles = (t_frame_release - t_cal_done)/period
 let comp_en_cycles = (t_comp_enable - t_cal_done)/period
 let valid_cycles = (t_valid_on - t_cal_done)/period
@@ -126,7 +132,7 @@ let first_code = (512*level_code9 + 256*level_code8 + 128*level_code7 + 64*level
 + + 32*level_code5 + 16*level_code4 + 8*level_code3 + 4*level_code2 + 2*level_code1
 + + level_code0)/half/2
 
-print cal_cycles sample_delay_ns trim_code track_cycles release_cycles
+print cal_cycles sample_delay_ns trim_code sample_cycles track_cycles release_cycles
 print comp_en_cycles valid_cycles valid_width_cycles first_code
 .endc
 

@@ -51,18 +51,19 @@ Rbitd   0    bitd  100
 * ------------------------------------------------------------------------------
 
 xgate    vdd 0 clk track vin vg gate_generator
+xtiming  vdd 0 clk track clk_late hold hold_n track_timing
 
-xbit9  vdd 0 vin vref vg track bit9 b9 bit_switch
-xbit8  vdd 0 vin vref vg track bit8 b8 bit_switch
-xbit7  vdd 0 vin vref vg track bit7 b7 bit_switch
-xbit6  vdd 0 vin vref vg track bit6 b6 bit_switch
-xbit5  vdd 0 vin vref vg track bit5 b5 bit_switch
-xbit4  vdd 0 vin vref vg track bit4 b4 bit_switch
-xbit3  vdd 0 vin vref vg track bit3 b3 bit_switch
-xbit2  vdd 0 vin vref vg track bit2 b2 bit_switch
-xbit1  vdd 0 vin vref vg track bit1 b1 bit_switch
-xbit0  vdd 0 vin vref vg track bit0 b0 bit_switch
-xbitd  vdd 0 vin vref vg track bitd bd bit_switch
+xbit9  vdd 0 vin vref vg hold hold_n bit9 b9 bit_switch
+xbit8  vdd 0 vin vref vg hold hold_n bit8 b8 bit_switch
+xbit7  vdd 0 vin vref vg hold hold_n bit7 b7 bit_switch
+xbit6  vdd 0 vin vref vg hold hold_n bit6 b6 bit_switch
+xbit5  vdd 0 vin vref vg hold hold_n bit5 b5 bit_switch
+xbit4  vdd 0 vin vref vg hold hold_n bit4 b4 bit_switch
+xbit3  vdd 0 vin vref vg hold hold_n bit3 b3 bit_switch
+xbit2  vdd 0 vin vref vg hold hold_n bit2 b2 bit_switch
+xbit1  vdd 0 vin vref vg hold hold_n bit1 b1 bit_switch
+xbit0  vdd 0 vin vref vg hold hold_n bit0 b0 bit_switch
+xbitd  vdd 0 vin vref vg hold hold_n bitd bd bit_switch
 
 xdac     top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 cdac
 

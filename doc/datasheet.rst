@@ -15,9 +15,9 @@ The opening of that NMOS is the sampling instant.
 A StrongARM latch with a pfet_01v8_lvt input pair compares the top plate with vcm, and an 8-bit complementary capacitive array on its latch nodes trims its offset.
 The sequencer calibrates the trim after reset, through the same sampling sequence as a conversion, so the top-plate switch's charge injection is trimmed out together with the comparator offset.
 Every device is a 1.8 V device and no block draws static bias current.
-The comparator, trim array, gate generator and sample driver are drawn, and every converter bench simulates their extracted netlists; the bit switches and the capacitor array are simulated as schematics with estimated wire loads.
+The comparator, trim array, gate generator and sample driver are drawn, and every converter bench simulates their extracted netlists; the bit switches, the track timing cell and the capacitor array are simulated as schematics with estimated wire loads.
 
-Each analog block is described in its own section: the input network (gate generator, bit switch, sample driver, capacitor array), the comparator and trim array, the sequencer and its flow.
+Each analog block is described in its own section: the input network (gate generator, track timing, bit switch, sample driver, capacitor array), the comparator and trim array, the sequencer and its flow.
 
 2. Ports
 ========
@@ -49,17 +49,21 @@ top          test      top plate of the capacitor array
 
 A frame lasts 12 clock cycles (20 us).
 The table below gives the events of a frame.
+The DAC reset, the closing of the top-plate switch and the start of tracking fall on three different clock edges.
 
 ===== ============================================= ============================
 Cycle Rising edge                                   Falling edge
 ===== ============================================= ============================
-0     last code and valid out, DAC to mid-code,     track asserted, bottom plates
-      sample asserted                               to vin
-1                                                   sample released (sampling
-                                                    instant)
+0     last code and valid out, DAC to mid-code      sample asserted, top plate
+      (top plate floating)                          back to vcm
+1     track asserted, input switches turn on over   sample released (sampling
+      190 to 555 ns                                 instant)
 2     track released, bit 9 trial                   bit 9 decided
 3-11  previous bit registered, next bit trial       next bit decided
 ===== ============================================= ============================
+
+In every change of the DAC the plates that go down move at the clock edge and the plates that go up move when clk_late rises, 27 to 51 ns later at tt, ss_cold and ff_hot (the order delay of the track timing cell).
+At track start every plate breaks from vref or ground before vg rises, and at track end every plate makes when the shared hold line rises, 22 to 35 ns after track falls, once vg is down.
 
 3.2 Calibration
 ---------------

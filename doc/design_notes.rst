@@ -317,6 +317,96 @@ Schematic wiring in xschem.
    Each redrawn netlist matches the one it replaced in netgen ("Circuits match uniquely": comparator 35 devices, gate generator 55, sample driver 11, bit switch 29) and in its sorted device lines, and the drawn cells keep their LVS match.
    The first PNG export cut off the banner, because xschem's selection box leaves out free text; the script now passes explicit export coordinates.
 
+2.10 Frame, switch order and device stress
+-----------------------------------------
+
+The frame now resets the DAC on the rising edge of cycle 0 with the top plate floating, closes the top-plate switch on the falling edge of cycle 0 and starts tracking on the rising edge of cycle 1, so the three events never coincide.
+The sequencer orders every DAC change: a line that goes low follows the clock edge, and a line that goes high waits for clk_late, which the new track_timing cell delays from clk by 27 to 51 ns at tt, ss_cold and ff_hot.
+track_timing also makes the hold lines of all eleven bit switches, which took their own delay chains before, so the converter has 350 transistors instead of 466.
+The stress row (``stress_margin``) is read in the convert bench over the whole run of the eight inputs: every gate oxide and every conducting Vds of the switches, their gate drivers, the gate generator's boosted nodes and the comparator's input pair, from the first clock edge on.
+The logic behind the drivers (buffers and delay chains) is printed apart as ``logic_margin_v``.
+
+Setup slack on the order clock.
+   clk_late gates the DAC lines, so it enters the sequencer's timing as an input from both clock edges.
+   With an input delay of 100 ns the flow gave a setup slack of -18 ns, because the outputs must settle within 83 ns of the edge that launched them.
+   The order delay is at most 51 ns at ss_cold, so the input delay is now 70 ns, and the flow gives +11.3 ns.
+
+Unknown DAC lines at the first edge.
+   The order check of the logic bench captured the DAC lines at the first clock edge, before the reset had reached them, and failed on the unknown value.
+   The check now skips a capture that holds an unknown bit; the reset test covers the outputs during reset.
+
+Long-channel delay chains kick their own nodes.
+   The stress probe found the inner nodes of the L = 4 um inverter chains at -0.58 V and vdd + 0.52 V (track_timing, and the gate generator's chain, which the bit switches had too).
+   In triode a 4 um channel couples half of its gate capacitance to the output, and a weak L = 4 device holds that node, so each input edge kicks it past the rail and puts up to 2.4 V across the next gate.
+   These chains are logic and are reported in ``logic_margin_v``; the track_timing chains are redrawn as described below.
+
+Top plate dragged at the DAC reset.
+   With the top plate floating, the plates that go down pull it down by their share of vref, and every plate held by a switch follows through the switch's resistance by R C dV/dt.
+   At tt the MSB plate, held at ground by its 2 um switch while bits 8 to 0 fell, reached -0.49 V after code 470, and the MSB plate at vref was dragged to 0.56 V after code 1023 while the top plate fell to -0.51 V.
+   Every bit switch has the MSB's widths, so the lower plates move faster than the MSB plate can be held.
+
+Top plate dives at track end.
+   In the first frames the top plate fell to -0.61 V after track end with vin at 1.5 V, and code 1023 read 1022.
+   Every plate breaks from vin when vg falls and the plates make when hold rises, but hold lagged hold_n by one inverter, and the MSB's reference switch is slower on its 1.35 pF than the ground switches on the lower plates, so the MSB plate floated while the others fell and the top plate followed them below ground, where the top-plate switch's junction conducts.
+
+Slow input-switch turn-on.
+   A slow first path (Mslow, 0.42/2 um, from cap_top to vg under slow_gate) now charges vg at a near-constant current, so vg rises from 10 to 90 % in 190 ns at ff_hot, 298 ns at tt and 555 ns at ss_cold, and the full-strength Mpass turns on once vg has settled.
+   The failures met on the way, each with its fix:
+
+   - cap_bot released 2 ns after the kick let the slow path draw vg's charge from the floating island, which fell to -0.52 V; cap_bot is now held until pull_mid shows vg one threshold up, and the release is latched.
+   - Mgate_up turned off while cap_bot followed vg, so gate_p drifted down and Mpass finished the rise in one step; a latched keeper (Mkeep) holds gate_p, and Mgate_hold is 1/1.5 um.
+   - slow_gate stalled at ff_hot with a standard Mslow_hold, and vg stopped near 2 V; Mslow_hold is an lvt device.
+   - Pull-ups fighting the slow path drained the boost ratio to 0.81 at ff_hot; Mgate_up is back at 0.5/0.5 um, Mslow_up is 0.42/2 um, and Cboot is 96 x 96 um (18.5 pF), which gives 0.912 at ff_hot on the drawn cell.
+   - With Mslow_up at 0.42/8 um the fall of vg dragged slow_gate to -0.44 V; it is 0.42/2 um.
+   - Two long PMOS in series left a floating node in the release latch; the series pull-up was removed.
+   - latch_stack swung below vss as track_on fell; the track_on NMOS moved to the output side.
+
+Top-plate switch saturated at track start.
+   With the slow ramp the top plate still rose 0.155 V at ss_cold with vin at 1.5 V, and the MSB plate, floating until its input switch conducts, reached 1.646 V against the 1.62 V supply.
+   The 1/0.5 um top-plate switch has about 0.15 V of overdrive at ss_cold and saturates near 10 uA.
+   It is now 2.5/0.5 um: the top plate rises 0.044 V at ss_cold and 0.051 V at ff_hot, and the MSB plate peaks at 1.542 V.
+   Its leakage in the first bit trial at full scale, with the top plate near -0.12 V, gives a droop of 0.29 LSB a frame at ff_hot against the plan's 0.3 LSB, so a wider switch was not taken (4 um: 0.038 V and 0.46 LSB).
+   Its charge through a 500 fC sgate strike stays below 0.006 fC, and its injection grows to -2.3 mV at ff_hot, which the calibration trims with the comparator offset.
+
+Track-end makes matched.
+   The top plate stays within its bounds at track end only if the MSB's reference switch makes no later than the ground switches and pulls as hard as the ten of them together, a band of about 10 % in a small-signal RC model and in transistor runs.
+   A standard PMOS reference switch (4, 4.5 and 5 um at L = 0.15 and at 0.5 um) met no corner set: it was too weak at ss_cold (top plate -0.20 to -0.52 V) and too strong at ff_hot (1.367 V).
+   The reference switch is now a 5/0.35 um pfet_01v8_lvt, which tracks the NMOS over the corners, the ground switches are 0.42 um, and hold_n follows hold by one stage so the reference switches make 0.4 to 0.7 ns first.
+   The track bench (``signoff sim`` at ss_cold, tt and ff_hot) gives the top plate between -0.142 V and 1.345 V from track end to 200 ns after it, against -0.73 V before at ss_cold.
+   With the bench's 5 ns step ceiling the plate makes fell between time points, so the track bench now forces a time point every 0.25 ns from 15 to 45 ns after each track end.
+
+Delays without long-channel chains.
+   The delays of the track timing cell discharge a MIM ramp of about 0.2 pF through an NMOS limiter of L = 8 um, read by short-channel gates.
+   A limiter next to the rail, with the switch at the output, let the node between them fall to -4 V at a clock edge, because the PMOS switch shuts off as a source follower onto a tiny node; the switch now sits at the rail and the limiter next to the ramp.
+   The limiter's own channel charge kicked the ramp by 0.16 V at L = 16 um and 0.26 V with limiters on both sides, so only NMOS limiters of L = 8 um remain.
+   PMOS-limited delays spread 3.1 times (hold) and 3.7 times (order) over the corners; the order delay now uses two NMOS-limited ramps, one for each clock edge, and a NAND latch (1.6 to 1.9 times).
+   The latch's stack node fell to -0.2 V with the feedback input next to vss; the ramp input now sits there.
+   Every inner node stays within 0.1 V of the rails at ss_cold, tt and ff_hot; the order delay draws 0.47 pC an edge at tt (1.0 uW at 1.2 million edges a second) against 0.14 pC for the old chain.
+
+Stress row not met.
+   The convert bench (``signoff sim`` at every corner, extracted gate generator, sample driver, comparator and trim array) gives stress_margin_v of -0.52 V at tt, -0.49 V at ss_cold, -0.51 V at ss_hot and -0.50 V at ff_hot, against -0.36 V for the landed design at tt in the same measurement.
+   The worst devices are the MSB's reference and ground switches, followed by the reference switches of the other bits at about -0.28 V.
+   With the top plate floating at the DAC reset, the plates that go down pull it down fast, and a plate held at ground through its switch is pulled below ground by R C dV/dt; after code 470 the MSB plate, held by a 0.42 um ground switch while bits 8 to 0 fall, reaches about -0.5 V.
+   The three recorded attempts are the frame and switch order with the track timing cell, the slow input-switch turn-on with the wider top-plate switch, and the matched makes at track end; they cure the floating plates at track start and track end but not the drag at the DAC reset.
+   A held plate stays inside the rails only if the plates that move do so slowly against the holders' time constants, so the next step is a slew-limited make in the bit switch (a switch that turns on over tens of ns and off at once) with each bit's switches scaled to its capacitance.
+   The row stands in ``signoff/pending`` with its best figure.
+
+Codes one low after a high input.
+   With the changes above, the convert bench reads 138, 290 and 469 for the inputs at 139.5, 291.5 and 470.5 LSB at ff_hot (138 and 290 at tt), each in the frame after a high input, and every code exactly at ss_cold and ss_hot; the model reads them exactly, so agreement_lsb is 1, at its limit, at tt and ff_hot.
+   The landed design read three of these codes one high at ff_hot, so the history effect of the design notes, section 2.9, remains, now in the other direction; its cause is not found yet.
+
+CPU time of a deck.
+   ngspice 45 reports no CPU time of its own: ``rusage cputime`` prints nothing and "Total analysis time" is wall time.
+   The strike and track decks end with a step that reads ngspice's CPU time from /proc, and every command bench reads its children's CPU time.
+
+The model fault.
+   The array generator refuses an array that is not 1024 units, so a lone bit at half its units fails the build instead of the row.
+   The planted slip moves two of bit 2's four units to the dummy, which the model's arithmetic puts at 51.42 dB.
+   The model bench first crashed on it, because the INL routine rejected the equal transition levels of missing codes; the end-point INL is now computed in the bench and still fails on falling or garbled levels.
+
+Magic started without the kit.
+   In a fresh clone with only PATH set, the Makefile's PDK_ROOT default was not exported, so Magic's start-up file looked for the kit under the home folder; PDK_ROOT and PDK are exported now.
+
 3. Strike sweep
 ===============
 

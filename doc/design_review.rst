@@ -118,8 +118,8 @@ Its findings and the repairs of the first circuit's review are kept below with t
    * - L3
      - A planted model fault of one unit missing from a bit, or of doubled comparator noise, lands within about 0.5 dB of the 55 dB row, and model_agreement cannot see either, because it runs with noise off and reads the same capacitances as the model.
      - high
-     - The planted fault crosses the bottom plates of bits 3 and 2 in the hand-written core netlist. The model reads the array as drawn, so by its own arithmetic the converter's codes for the inputs at 612.5 and 470.5 LSB move to 616 and 474 while the model's stay, an agreement of 4 LSB against the 1 LSB row. The same swap inside the array would take the model's SNDR to 46.2 dB.
-     - ``signoff sim`` of the ``model`` bench at tt on a patched copy: agreement_lsb 4, codes 616 and 474 as predicted. The faults stage of every CI run.
+     - The planted model fault moves two of bit 2's four units to the dummy in the array's generator. The model reads the array from its AC runs, so by its own arithmetic the SNDR falls to 51.42 dB, 3.6 dB below the row, in the block-only model bench. (The first planted fault crossed the bottom plates of bits 3 and 2 in the core netlist and was caught by model_agreement; it needed the model bench's own converter run, which moved to the convert bench.)
+     - ``signoff sim`` of the ``model`` bench at tt on a patched copy: sndr_db 51.42. The faults stage of every CI run.
    * - L4
      - The trim range was sized before the drawn array's latch-node wiring existed, and 4 sigma of the untrimmed offset needed 31 to 38 mV against 30.6 mV.
      - medium
@@ -165,3 +165,44 @@ Its findings and the repairs of the first circuit's review are kept below with t
      - high
      - Both pump capacitors 10 x 10 um instead of 8 x 8 um.
      - ``track`` at every corner on the drawn cells: 1.32 to 1.35 cycles; ``signoff run signoff/gate_generator.toml``.
+
+4. Review of the second stage
+=============================
+
+A fourth reading covered the second stage of the plan (margins, the whole macro drawn, modes and views), looking for what breaks in ordinary operation, at limits and mode changes, and against the budgets.
+Its findings are kept below with the state of the design and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Three copies of a hardened register written every cycle from one vote are merged by synthesis into one flop, so the routed sequencer has no redundancy while an RTL fault-injection bench still reports none wrong; about 100 more flops would take the sequencer near 8 uW.
+     - high
+     - Copies in modules kept through synthesis, a flop count in the flow script, only the trim code and cal_done triplicated, power budgeted first.
+     - Not built yet: the hardened registers and their fault-injection bench are later work, listed in ``signoff/pending``.
+   * - M2
+     - A short fixed dither sequence for averaging lands on different LSB fractions at each corner (a 0.78 LSB step at ff_hot with four levels), and an 8-bit add wraps at code 255.
+     - high
+     - Only 16-level sequences of consecutive trim codes, clamped at 0 and 255; the row is monotonicity and the largest step over a 1/16 LSB sweep.
+     - Not built yet: the averaging mode is later work, listed in ``signoff/pending``.
+   * - M3
+     - A plate that floats in its break-before-make gap while other plates move is pushed beyond the rails, at the DAC reset, at track start and after every bit resolved to 0; the top plate jumps about 1 V at track start.
+     - high
+     - The DAC reset, the top-plate switch's closing and the track start on three edges; the sequencer moves plates going down at the clock edge and plates going up at clk_late from the new track timing cell; the input switches turn on over 190 to 555 ns; a 2.5 um top-plate switch; the reference and ground switches matched so that every plate makes at once at track end.
+     - ``stress_margin`` row of the convert bench at every corner, and the track bench's top_rise_v and top_low_v: the top plate rises at most 0.05 V at track start and stays between -0.142 and 1.345 V at track end (``signoff sim``, design notes, section 2.10). The row is not met yet (-0.49 to -0.52 V): plates held through their switches are dragged below ground at the DAC reset. Listed in ``signoff/pending``.
+   * - M4
+     - CI near 78 minutes: converter runs in both the convert and model benches, eleven delay chains, a model fault that reruns the converter, and the drawn cells still to add.
+     - medium
+     - convert runs the model's block runs beside its converter run and prints agreement_lsb; the model bench keeps block runs only; one track timing cell for the eleven bit switches (350 transistors instead of 466); a model fault that the block runs see; every bench prints its CPU time.
+     - The clean-clone CI run in the design notes, section 6. Striking two nodes in one frame is not done yet (section 6).
+   * - M5
+     - Moving the agreement figure to the convert bench without moving the lock leaves model_agreement with no figure; faults aimed at schematics escape once their cells are drawn.
+     - medium
+     - The lock's model_agreement reads convert.agreement_lsb, copied with the bench change; the model fault is an array slip that the block-only model bench sees (51.42 dB by the model's arithmetic and in a ``signoff sim`` of a patched copy). Faults in drawn cells come with the drawn bit switch and array.
+     - ``signoff lock`` and the faults stage of CI. The drawn-cell half is later work.

@@ -6,25 +6,36 @@ Input network
 =========
 
 The input network samples vin on the bottom plates of the capacitor DAC while
-the top plate is held at vcm. It contains four schematic cells: the
-bootstrapped gate generator, eleven copies of bit_switch (bits 9 to 0 and the
-dummy), the sample driver with the top-plate switch, and the 1024-unit cdac.
+the top plate is held at vcm. It contains five cells: the bootstrapped gate
+generator, the track timing cell, eleven copies of bit_switch (bits 9 to 0 and
+the dummy), the sample driver with the top-plate switch, and the cdac.
 
 The gate generator follows Abo and Gray. While track is low, a clock booster
 clocked by clk lifts the gate of Mcharge so that the boost capacitor Cboot is
 charged to vdd, and cap_bot is held at vss. The booster runs from the supply
 ramp on, so Cboot is full before the first track phase. When track rises, Mkick
-pulls the gate of the bootstrap PMOS Mpass to cap_bot, vg rises, and Minput
-lifts cap_bot to vin, so vg settles near vin + 0.9 vdd. cap_bot is released
-about 2 ns after Mkick fires, so vg is already near vdd when the capacitor
-starts to float. When track falls, vg is pulled to vss through the cascoded
-pull-down (Mcascode gated by vdd, Mpull).
+pulls slow_gate to cap_bot, and the long-channel Mslow charges vg from cap_top
+at a near-constant current, so the input switches turn on over 190 ns (ff_hot)
+to 555 ns (ss_cold) and the plates follow vg slowly. cap_bot is released once
+vg is one threshold up (seen on pull_mid), Minput lifts cap_bot to vin, and the
+full-strength Mpass takes over when gate_p falls, so vg settles near
+vin + 0.9 vdd with a strong path to Cboot. When track falls, vg is pulled to
+vss through the cascoded pull-down (Mcascode gated by vdd, Mpull) within 3 ns.
+
+The track timing cell makes the two delays of the DAC switching once for all
+bit switches. The hold line falls within a few ns of track rising, so every
+plate breaks from vref or ground before vg rises, and rises 22 to 35 ns after
+track falls, once vg is down, so every plate makes at once; hold_n follows hold
+by one stage. The order delay makes clk_late, which the sequencer uses to move
+the plates that go up one delay after the plates that go down (sequencer
+datasheet, section 1). Both slow edges discharge a MIM capacitor through an
+NMOS current limiter of L = 8 um and are read by short-channel gates, because a
+chain of long-channel inverters kicks its own nodes past the rails.
 
 Each bit_switch connects its bottom plate to vin through an NMOS whose gate is
 vg. After the sampling instant the reference PMOS or the ground NMOS takes
-over. Both are driven from a delayed copy of track, so they open before vg
-rises and close only after vg has fallen. The sample driver turns the
-top-plate NMOS on while sample is high, and its output sgate is a port.
+over, enabled by hold and hold_n. The sample driver turns the top-plate NMOS on
+while sample is high, and its output sgate is a port.
 
 2. Ports
 ========
@@ -52,10 +63,25 @@ vss    supply    ground
 vin    inout     analog input
 vref   inout     1.5 V reference
 vg     in        boosted gate from the gate generator
-track  in        high during the track phase
-bit    in        high puts the bottom plate on vref after tracking
+hold   in        high enables the reference or ground switch
+hold_n in        complement of hold
+bit    in        high puts the bottom plate on vref, low on ground
 bot    inout     bottom plate of this bit's capacitors
 ====== ========= ==================================================
+
+The track timing cell has the ports below, in subcircuit order.
+
+======== ========= ==================================================
+Port     Direction Description
+======== ========= ==================================================
+vdd      supply    1.62 to 1.98 V
+vss      supply    ground
+clk      in        converter clock
+track    in        high during the track phase
+clk_late out       clk delayed by the order delay, to the sequencer
+hold     out       low from track rising to 22 to 35 ns after it falls
+hold_n   out       complement of hold
+======== ========= ==================================================
 
 The sample driver has the ports below, in subcircuit order.
 
@@ -86,24 +112,38 @@ The main devices and the reason for each size are listed below.
 ================ ================ ==========================================
 Device           Size (W/L, um)   Reason
 ================ ================ ==========================================
-Cboot            MIM 80 x 80      12.8 pF keeps vg - vin above 0.9 vdd with
-                                  about 0.5 pF on vg and the drawn wiring
+Cboot            MIM 96 x 96      18.5 pF keeps vg - vin above 0.9 vdd with
+                                  the slow path's pull-ups and the drawn
+                                  wiring (0.912 at ff_hot)
 Cpump, Cdivide   MIM 10x10, 3x3   boost below a full vdd to ease Mcharge
                                   gate stress; 10 um covers about 30 fF of
                                   drawn wiring on each boost node
 Mcharge          2 / 0.15         refills Cboot within one clock half-cycle
-Mpass            2 / 0.15         vg outruns cap_top at turn-on
-Mgate_up         0.5 / 0.5        weak, Mkick overpowers it at turn-on
+Mslow            0.42 / 2         near-constant current into vg, a slow
+                                  turn-on of the input switches
+Mslow_hold       1 / 0.15, lvt    holds slow_gate on cap_bot at ff_hot
+Mpass            2 / 0.15         full-strength path once vg has settled, so
+                                  a strike on vg decays into Cboot
+Mkeep            0.42 / 0.5       holds gate_p at cap_top until vg settles
+Mgate_hold       1 / 1.5          wins only when vg nears cap_top
+Mgate_up         0.5 / 0.5        turns Mpass off when vg falls
 Mcascode         48 / 0.5         long L limits DIBL in its off state
 Mpull            24 / 0.15        about 120 ohm with Mcascode at ss_hot
 Cload (vg)       MIM 12 x 12      strike load, about 0.5 pF on vg in all
+Chold, Crise,    MIM 9 x 9,       about 0.2 pF ramps of the hold and order
+Cfall            9.7 x 9.7        delays, discharged through L = 8 limiters
 Mswitch          8 / 0.15         low on-resistance, gate adds to vg load
-Mref             4 / 0.15         MSB trial settles in a few ns at ss_cold
-Mground          2 / 0.15         matches Mref
+Mref             5 / 0.35, lvt    tracks the ground switches over the
+                                  corners, so the MSB plate makes with the
+                                  others at track end
+Mground          0.42 / 0.15      ten of them together match one Mref
 Mlast_n          16 / 0.15        sgate pull-down of about 75 ohm
 Cstrike (sgate)  MIM 14 x 14      strike load, about 0.5 pF on sgate in all
-Mtop             1 / 0.5          L = 0.5 avoids the reverse short-channel
-                                  threshold rise, W = 1 keeps leakage low
+Mtop             2.5 / 0.5        L = 0.5 avoids the reverse short-channel
+                                  threshold rise; W = 2.5 holds the top plate
+                                  within 0.05 V at track start, and its
+                                  leakage keeps the frame droop at 0.29 LSB
+                                  at ff_hot
 cdac unit        MIM 1 x 1        2.645 fF, 2.71 pF in all
 ================ ================ ==========================================
 
@@ -113,11 +153,22 @@ The cdac carries wire estimates to vss of 100 fF on top and 10 fF plus
 4. Timing
 =========
 
-Both the gate generator and every bit switch delay track through four
-inverters of L = 4 um. In the gate generator, vg rises only once both track and
-its delayed copy are high, and falls as soon as track falls. In the bit switch,
-the reference and ground switches are enabled only once both are low. The
-delay is over 10 ns at ff_hot, several times the vg fall time.
+The track timing cell and the gate generator give the timing below, from the
+design benches of the two cells (``signoff sim`` runs outside CI, schematic
+track timing cell and drawn gate generator).
+
+================================ ======= ======= =======
+Figure                           ss_cold tt      ff_hot
+================================ ======= ======= =======
+clk to clk_late, rising (ns)     50.6    33.6    27.9
+clk to clk_late, falling (ns)    43.2    31.0    26.9
+track falls to hold rises (ns)   35.2    25.9    22.0
+track rises to hold falls (ns)   3.3     1.7     1.0
+vg rise, 10 to 90 % (ns)         555     298     190
+================================ ======= ======= =======
+
+Every internal node of the track timing cell stays within 0.1 V of the rails.
+vg falls below 0.4 V within 3.1 ns of track falling, long before hold rises.
 
 5. Results
 ==========

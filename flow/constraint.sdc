@@ -39,6 +39,19 @@ set_input_delay -clock clk -clock_fall -max 100.0 [get_ports comp]
 set_input_delay -clock clk -clock_fall -min   0.5 [get_ports comp]
 
 # ------------------------------------------------------------------------------
+# Order clock
+# ------------------------------------------------------------------------------
+
+# clk_late is clk delayed by the track timing cell's order delay (at most
+# 60 ns at the slow corner, 70 ns with margin) and gates the DAC lines only,
+# so it is timed from both edges of clk like a late data input, and the DAC
+# lines still settle within the outputs' 83 ns.
+set_input_delay -clock clk -max 70.0 [get_ports clk_late]
+set_input_delay -clock clk -min 10.0 [get_ports clk_late]
+set_input_delay -clock clk -clock_fall -max 70.0 [get_ports clk_late] -add_delay
+set_input_delay -clock clk -clock_fall -min 10.0 [get_ports clk_late] -add_delay
+
+# ------------------------------------------------------------------------------
 # Reset
 # ------------------------------------------------------------------------------
 

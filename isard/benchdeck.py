@@ -1,10 +1,12 @@
 # ==============================================================================
-# benchdeck.py   deck writing and ngspice runs of the command benches
+# benchdeck.py   deck writing, ngspice runs and CPU time of the benches
 # ==============================================================================
 
 import os
 import re
+import resource
 import subprocess
+import sys
 
 from isard import measure
 
@@ -82,3 +84,34 @@ def finish(started):
 FAILURE = re.compile(r"^\s*(error(?!: time reversal .* in Icarus Shim)|fatal)|timestep too small"
                      r"|simulation\(s\) aborted|not available or has zero length", re.IGNORECASE | re.MULTILINE)
 REVERSAL = re.compile(r"^Error: time reversal .* in Icarus Shim", re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def timed(command):
+    """Runs a command with its own output and exit status, then prints cpu_s."""
+    if not command:
+        print("usage: python3 -m isard.benchdeck COMMAND ...", file=sys.stderr)
+        return 2
+    try:
+        returncode = subprocess.run(command).returncode
+    except OSError as error:
+        print(f"error: {command[0]}: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    return returncode
+
+
+if __name__ == "__main__":
+    sys.exit(timed(sys.argv[1:]))

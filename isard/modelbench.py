@@ -1,5 +1,5 @@
 # ==============================================================================
-# modelbench.py   model parameters from block runs, SNDR and agreement
+# modelbench.py   model parameters from block runs, and SNDR
 # ==============================================================================
 
 import json
@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from isard import benchdeck, measure, model, posts, trim
+from isard import benchdeck, measure, model, trim
 
 PERIOD = benchdeck.PERIOD
 CLOCK_START = benchdeck.CLOCK_START
@@ -26,8 +26,8 @@ TOP_BIAS_OHM = 1e9
 # the slope of a full-scale 25 kHz sine through a level, rising then falling.
 TRACK_LEVELS = (0.25, 0.75, 1.25)
 TRACK_SLOPE = 2 * math.pi * 25e3 * 0.75
-SAMPLE_RISE, SAMPLE_FALL = 2.0, 3.5
-TRACK_RISE, TRACK_FALL = 2.5, 4.0
+SAMPLE_RISE, SAMPLE_FALL = 2.5, 3.5
+TRACK_RISE, TRACK_FALL = 3.0, 4.0
 RAMP_BEFORE, RAMP_AFTER = 1.2, 0.6
 HELD_AT, HELD_END = 1.5, 10.0
 
@@ -175,7 +175,7 @@ def tracking_deck(env, root, path):
         "",
         "xcore vdd vss vin vref vcm clk sample track comp_en",
         "+ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 " + TRIM_LINES,
-        "+ comp sgate vg top isard_adc_core",
+        "+ comp sgate vg top clk_late isard_adc_core",
         "",
         f".save {waves}",
         ".control",
@@ -220,26 +220,6 @@ def tracking_figures(path, bits, alpha):
 
 
 # ------------------------------------------------------------------------------
-# Transistor converter on the eight DC inputs
-# ------------------------------------------------------------------------------
-
-def convert_deck(env, root, path):
-    return "\n".join([
-        benchdeck.preamble("model bench: converter on the eight DC inputs", env, root,
-                           fixture="converter_fixture.spice"),
-        f".include {root}/benches/convert_inputs.spice",
-        ".control",
-        "set num_threads=1",
-        f"tran 50n {CLOCK_START + 152 * PERIOD:.7e}",
-        f"wrdata {path} v(clk) v(rst_n) v(cal_done) v(valid) v(vin_source) "
-        + " ".join(f"v({name})" for name in posts.CODE_BITS),
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-# ------------------------------------------------------------------------------
 # Model figures
 # ------------------------------------------------------------------------------
 
@@ -257,7 +237,7 @@ def noise_terms(params, points=1024):
     residue = lag - basis @ np.linalg.lstsq(basis, lag, rcond=None)[0]
 
     # mismatch: the drawn array's INL at each code that the tone visits
-    _, inl = model.dnl_inl(model.transitions(params, mismatch_seed=1))
+    inl = end_point_inl(model.transitions(params, mismatch_seed=1))
     codes = model.convert(params, vin, noise=False, mismatch_seed=1)
     mismatch = lsb * float(np.sqrt(np.mean(inl[np.clip(codes, 1, model.CODES - 1) - 1] ** 2)))
     return {
@@ -269,74 +249,110 @@ def noise_terms(params, points=1024):
     }, model.harmonic_dbc(vin + lag, cycles, 2), model.harmonic_dbc(vin + lag, cycles, 3)
 
 
+def end_point_inl(levels):
+    """INL in LSB of each transition level, end-point fit.
+
+    Unlike model.dnl_inl this takes equal neighbours, which are missing codes,
+    so that an array with a short bit still gives its noise terms and SNDR.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or len(levels) < 3 or not np.all(np.isfinite(levels)):
+        raise measure.MeasureError("transition levels missing or not numbers")
+    if np.any(np.diff(levels) < 0) or levels[-1] <= levels[0]:
+        raise measure.MeasureError("transition levels fall")
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    return (levels - levels[0]) / lsb - np.arange(len(levels))
+
+
 def agreement(params, inputs, codes):
     """Largest code difference between the model, noise and mismatch off, and the transistors."""
     predicted = model.convert(params, inputs, noise=False)
     return int(max(abs(int(mine) - int(theirs)) for mine, theirs in zip(predicted, codes))), predicted
 
 
-def run(env, root):
-    # the converter run is the longest, so it starts first and runs beside the blocks
-    convert_path = os.path.join(env["dir"], "convert.txt")
-    converter = benchdeck.start(convert_deck(env, root, convert_path), env["dir"], "convert")
-    try:
-        return figures(env, root, converter, convert_path)
-    finally:
-        benchdeck.stop(converter)
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
 
+def parameters(env, root, beside=True):
+    """Model parameters from the array, noise, tracking and trim runs at the corner.
 
-def figures(env, root, converter, convert_path):
+    With beside set, the tracking run, the longest of them, starts first and
+    runs beside the others; a caller that already has a run going takes them
+    one at a time, so that no more than two simulations run at once.
+    """
     folder = env["dir"]
-    vdd, vref, vcm = float(env["vdd"]), float(env["vref"]), float(env["vcm"])
+    vref, vcm = float(env["vref"]), float(env["vcm"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-
-    bits, parasitic = array_capacitances(benchdeck.run(array_deck(env, root), folder, "array"))
-    alpha = sum(bits) / (sum(bits) + parasitic)
-    noise = measure.parse_figures(benchdeck.run(noise_deck(env, root), folder, "noise"))
-    if "noise_mv" not in noise:
-        raise measure.MeasureError("noise run gave no noise_mv")
     tracking_path = os.path.join(folder, "tracking.txt")
-    benchdeck.run(tracking_deck(env, root, tracking_path), folder, "tracking")
-    tau, taus, leakage, leakage_worst = tracking_figures(tracking_path, bits, alpha)
-    offset_mv, reversals, trim_code = trim.search_wide(env, root, "trimmed", [trim.TRIMMED, trim.TRIMMED_WIDE],
-                                                       trim.SEQUENCER)
+    tracking_text = tracking_deck(env, root, tracking_path)
 
+    tracking = benchdeck.start(tracking_text, folder, "tracking") if beside else None
+    try:
+        bits, parasitic = array_capacitances(benchdeck.run(array_deck(env, root), folder, "array"))
+        noise = measure.parse_figures(benchdeck.run(noise_deck(env, root), folder, "noise"))
+        if "noise_mv" not in noise:
+            raise measure.MeasureError("noise run gave no noise_mv")
+        offset_mv, reversals, trim_code = trim.search_wide(env, root, "trimmed", [trim.TRIMMED, trim.TRIMMED_WIDE],
+                                                           trim.SEQUENCER)
+        if beside:
+            benchdeck.finish(tracking)
+            tracking = None
+        else:
+            benchdeck.run(tracking_text, folder, "tracking")
+    finally:
+        if tracking is not None:
+            benchdeck.stop(tracking)
+
+    alpha = sum(bits) / (sum(bits) + parasitic)
+    tau, taus, leakage, leakage_worst = tracking_figures(tracking_path, bits, alpha)
     params = model.Parameters(bit_farads=bits, parasitic_farads=parasitic, temp_c=temp, vref=vref, vcm=vcm,
                               comparator_noise_v=1e-3 * noise["noise_mv"], offset_v=1e-3 * offset_mv,
                               leakage_v_per_s=leakage, tracking_tau=tau)
     params.check()
+
+    lsb = vref / model.CODES
+    figures = {
+        "alpha": (alpha, 4),
+        "array_pf": (1e12 * sum(bits), 4),
+        "parasitic_pf": (1e12 * parasitic, 4),
+        "comparator_noise_mv": (noise["noise_mv"], 4),
+        "tau_ns": (1e9 * taus[1], 4),
+        "tau_low_ns": (1e9 * taus[0], 4),
+        "tau_high_ns": (1e9 * taus[-1], 4),
+        "trim_code": (trim_code, 0),
+        "trim_residual_mv": (offset_mv, 4),
+        "offset_lsb": (1e-3 * offset_mv / alpha / lsb, 4),
+        "leakage_lsb": (leakage * params.decision_s[-1] / lsb, 4),
+        "leakage_worst_lsb": (leakage_worst * params.decision_s[-1] / lsb, 4),
+        "cosim_reversals": (reversals, 0),
+    }
+    return params, figures
+
+
+def print_figures(figures):
+    for name, (value, digits) in figures.items():
+        print(f"{name} = {value:.{digits}f}")
+
+
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+def run(env, root):
+    params, figures = parameters(env, root)
     terms, hd2, hd3 = noise_terms(params)
     sndr, _, _ = model.simulate_sndr(params)
 
-    benchdeck.finish(converter)
-    codes, inputs, _, _ = posts.converted(convert_path, vdd, vref)
-    worst, predicted = agreement(params, inputs, codes)
-
-    lsb = vref / model.CODES
-    with open(os.path.join(folder, RECORD_FILE), "w") as handle:
+    with open(os.path.join(env["dir"], RECORD_FILE), "w") as handle:
         json.dump(params.__dict__, handle, indent=1)
-    for index, (theirs, mine) in enumerate(zip(codes, predicted)):
-        print(f"transistor_code_{index} = {theirs}")
-        print(f"model_code_{index} = {int(mine)}")
-    print(f"alpha = {alpha:.4f}")
-    print(f"array_pf = {1e12 * sum(bits):.4f}")
-    print(f"parasitic_pf = {1e12 * parasitic:.4f}")
+    print_figures(figures)
     for name, value in terms.items():
         print(f"{name} = {value:.2f}")
-    print(f"comparator_noise_mv = {noise['noise_mv']:.4f}")
-    print(f"tau_ns = {1e9 * taus[1]:.4f}")
-    print(f"tau_low_ns = {1e9 * taus[0]:.4f}")
-    print(f"tau_high_ns = {1e9 * taus[-1]:.4f}")
     print(f"tracking_hd2_dbc = {hd2:.1f}")
     print(f"tracking_hd3_dbc = {hd3:.1f}")
-    print(f"trim_code = {trim_code}")
-    print(f"trim_residual_mv = {offset_mv:.4f}")
-    print(f"offset_lsb = {1e-3 * offset_mv / alpha / lsb:.4f}")
-    print(f"leakage_lsb = {leakage * params.decision_s[-1] / lsb:.4f}")
-    print(f"leakage_worst_lsb = {leakage_worst * params.decision_s[-1] / lsb:.4f}")
-    print(f"cosim_reversals = {reversals}")
     print(f"sndr_db = {sndr:.2f}")
-    print(f"agreement_lsb = {worst}")
+    print(f"cpu_s = {benchdeck.cpu_seconds():.1f}")
 
 
 def main(argv):

@@ -1,8 +1,9 @@
 # ==============================================================================
-# posts.py   figures of the whole-converter benches from their waveforms
+# posts.py   figures of the converter benches from their outputs
 # ==============================================================================
 
 import os
+import re
 import sys
 
 from isard import measure
@@ -70,12 +71,14 @@ def converted(path, vdd, vref, count=8):
 
 
 def convert(folder, vdd, vref, count=8):
-    codes, _, expected, cycles = converted(os.path.join(folder, "convert.txt"), vdd, vref, count)
+    """Prints the transistor figures of convert.txt; returns its codes and held inputs."""
+    codes, inputs, expected, cycles = converted(os.path.join(folder, "convert.txt"), vdd, vref, count)
     for index, (code, want) in enumerate(zip(codes, expected)):
         print(f"code_{index} = {code}")
         print(f"expected_{index} = {want}")
     print(f"cal_cycles = {cycles}")
     print(f"error_lsb = {measure.worst_code_error(codes, expected)}")
+    return codes, inputs
 
 
 def strike(folder, vdd, vref):
@@ -97,10 +100,75 @@ def strike(folder, vdd, vref):
         print(f"worst_error_{node}_lsb = {error}")
 
 
+# ------------------------------------------------------------------------------
+# CPU time of a deck bench
+# ------------------------------------------------------------------------------
+
+# ngspice 45 reports only elapsed time (rusage gives "Total elapsed time" and
+# "Total analysis time", both wall clock), so the deck's last control line runs
+# "shell env PYTHONPATH=$ROOT python3 -m isard.posts cputime", which reads the
+# simulator's own CPU time from /proc and writes one line into its log.
+CPU_LINE = "ngspice cpu time"
+CPU_PATTERN = re.compile(r"^ngspice cpu time (\S+) s$", re.MULTILINE)
+PARENT_LEVELS = 4
+
+
+def process_times(pid):
+    """(command name, parent pid, CPU seconds of it and its waited children) from /proc."""
+    try:
+        text = open(f"/proc/{pid}/stat").read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read process {pid}: {error}") from error
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    ticks = sum(int(field) for field in fields[11:15])
+    return name, int(fields[1]), ticks / os.sysconf("SC_CLK_TCK")
+
+
+def simulator_cpu(pid=None, name="ngspice"):
+    """CPU seconds of the nearest ancestor process called name."""
+    pid = os.getppid() if pid is None else pid
+    for _ in range(PARENT_LEVELS):
+        found, parent, seconds = process_times(pid)
+        if found == name:
+            return seconds
+        pid = parent
+    raise measure.MeasureError(f"no {name} process above this one")
+
+
+def deck_cpu(folder):
+    """cpu_s from the line that the deck's last control line left in run.log."""
+    try:
+        log = open(os.path.join(folder, "run.log")).read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the deck's log: {error}") from error
+    found = CPU_PATTERN.findall(log)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} '{CPU_LINE}' lines in run.log, expected 1")
+    try:
+        seconds = float(found[0])
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled CPU time: {found[0]}") from error
+    if not seconds > 0:
+        raise measure.MeasureError(f"CPU time {seconds} s is not a run's")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+def cputime():
+    print(f"{CPU_LINE} {simulator_cpu():.2f} s")
+
+
+def strike_post():
+    folder, vdd, vref = environment()
+    strike(folder, vdd, vref)
+    deck_cpu(folder)
+
+
 def main(argv):
     return measure.run_command(argv, "isard.posts", {
-        "convert": lambda: convert(*environment()),
-        "strike": lambda: strike(*environment()),
+        "strike": strike_post,
+        "track": lambda: deck_cpu(environment()[0]),
+        "cputime": cputime,
     })
 
 

@@ -105,6 +105,7 @@ def main():
     for name, value in logic.items():
         print(f"{name} = {value:.4f}")
     print(f"total_uw = {analog + logic['logic_uw']:.4f}")
+    print(f"cpu_s = {benchdeck.cpu_seconds():.1f}")
     return 0
 
 

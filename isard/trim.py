@@ -125,7 +125,8 @@ def deck(env, root, start, step, select, code, count, path):
         "xsample vdd vss sample top vcm sgate sample_driver",
         "xcomp vdd vss clk comp_en top inn comp lat_p lat_n comparator",
         "xtrim vdd vss lat_p lat_n " + " ".join(f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1)) + " trim_array",
-        "xsequencer vdd vss clk rst_n comp sample track comp_en",
+        "* no bit switches here, so the sequencer's order delay input takes the clock itself",
+        "xsequencer vdd vss clk rst_n comp clk sample track comp_en",
         "+ " + " ".join(f"b{bit}" for bit in range(9, -1, -1)),
         "+ " + " ".join(f"sequencer_trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)),
         "+ " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " valid cal_done isard_sequencer",
@@ -221,6 +222,7 @@ def offsets(env, root):
     print(f"offset_untrimmed_signed_mv = {untrimmed:.3f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed):.3f}")
     print(f"cosim_reversals = {reversals + more}")
+    print(f"cpu_s = {benchdeck.cpu_seconds():.1f}")
 
 
 def span(env, root):
@@ -234,6 +236,7 @@ def span(env, root):
     print(f"span_mv = {min(abs(low_end - centre), abs(high_end - centre)):.3f}")
     print(f"step_mv = {abs(high_end - low_end) / 255:.4f}")
     print(f"cosim_reversals = {reversals + more}")
+    print(f"cpu_s = {benchdeck.cpu_seconds():.1f}")
 
 
 def main(argv):

@@ -7,7 +7,7 @@
 *   .model isard_sequencer_vvp d_cosim simulation="ivlng" delay=100p
 *   + sim_args=["$ROOT/build/rtl/isard_sequencer.vvp"]
 
-.subckt isard_sequencer vdd vss clk rst_n comp sample track comp_en
+.subckt isard_sequencer vdd vss clk rst_n comp clk_late sample track comp_en
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cal_done
@@ -16,7 +16,8 @@
 * Inputs
 * ------------------------------------------------------------------------------
 
-ainput [%vd(clk vss) %vd(rst_n vss) %vd(comp vss)] [clk_d rst_n_d comp_d] seq_input
+ainput [%vd(clk vss) %vd(rst_n vss) %vd(comp vss) %vd(clk_late vss)]
++ [clk_d rst_n_d comp_d clk_late_d] seq_input
 .model seq_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=100p fall_delay=100p
 
@@ -24,7 +25,7 @@ ainput [%vd(clk vss) %vd(rst_n vss) %vd(comp vss)] [clk_d rst_n_d comp_d] seq_in
 * Logic
 * ------------------------------------------------------------------------------
 
-alogic [clk_d rst_n_d comp_d]
+alogic [clk_d rst_n_d comp_d clk_late_d]
 + [sample_d track_d comp_en_d
 +  bit9_d bit8_d bit7_d bit6_d bit5_d bit4_d bit3_d bit2_d bit1_d bit0_d
 +  trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d

@@ -6,6 +6,7 @@ module isard_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       clk_late,
     output logic       sample,
     output logic       track,
     output logic       comp_en,
@@ -43,10 +44,11 @@ module isard_sequencer (
   logic [2:0] trim_index;
   logic [1:0] vote_index;
   logic [1:0] votes;
+  logic [9:0] dac_code;
+  logic [9:0] dac_prev;
   logic       sample_set;
   logic       sample_release;
-  logic       track_set;
-  logic       track_keep;
+  logic       sample_convert;
 
   // ----------------------------------------------------------------------------
   // Next cycle and decisions
@@ -74,7 +76,7 @@ module isard_sequencer (
   assign trim_bit  = 8'd1 << trim_index;
 
   assign decided_bit = (cycle >= 4'd2) ? 10'd1 << (LAST_CYCLE - cycle) : 10'd0;
-  assign resolved    = (dac_bits & ~decided_bit) | (comp ? 10'd0 : decided_bit);
+  assign resolved    = (dac_code & ~decided_bit) | (comp ? 10'd0 : decided_bit);
 
   // ----------------------------------------------------------------------------
   // Rising edge
@@ -85,8 +87,8 @@ module isard_sequencer (
       cycle      <= 4'd1;
       comp_en    <= 1'b0;
       sample_set <= 1'b0;
-      track_set  <= 1'b0;
-      dac_bits   <= MID_CODE;
+      track      <= 1'b0;
+      dac_code   <= MID_CODE;
       trim       <= ZERO_TRIM;
       trim_index <= 3'd7;
       vote_index <= 2'd0;
@@ -97,8 +99,8 @@ module isard_sequencer (
     end else begin
       cycle      <= next_cycle;
       comp_en    <= calibrating ? next_cycle == 4'd1 : next_cycle >= 4'd2;
-      sample_set <= calibrating ? next_cycle == 4'd0 : next_cycle <= 4'd1;
-      track_set  <= (!calibrating || finishing) && next_cycle <= 4'd1;
+      sample_set <= calibrating && !finishing && next_cycle == 4'd0;
+      track      <= !calibrating && next_cycle == 4'd1;
       valid      <= 1'b0;
 
       // Trim search
@@ -118,11 +120,11 @@ module isard_sequencer (
       // first code and valid come only after a whole frame.
       if (!calibrating && comp_en) begin
         if (cycle == LAST_CYCLE) begin
-          dac_bits <= MID_CODE;
+          dac_code <= MID_CODE;
           code     <= resolved;
           valid    <= 1'b1;
         end else begin
-          dac_bits <= resolved | (decided_bit >> 1);
+          dac_code <= resolved | (decided_bit >> 1);
         end
       end
     end
@@ -134,14 +136,19 @@ module isard_sequencer (
   always_ff @(negedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
       sample_release <= 1'b0;
-      track_keep     <= 1'b0;
+      sample_convert <= 1'b0;
+      dac_prev       <= MID_CODE;
     end else begin
-      sample_release <= calibrating ? cycle == 4'd0 : cycle == 4'd1;
-      track_keep     <= !calibrating && cycle <= 4'd1;
+      sample_release <= calibrating && cycle == 4'd0;
+      sample_convert <= !calibrating && cycle == 4'd0;
+      dac_prev       <= dac_code;
     end
 
   // Each output gate sees one input change per clock edge, so it cannot glitch
-  assign sample = sample_set & !sample_release;
-  assign track  = track_set & track_keep;
+  assign sample = (sample_set & !sample_release) | sample_convert;
+
+  // Switch order: a plate going down follows the clock edge, a plate going up
+  // waits for clk_late, so no plate floats while another moves
+  assign dac_bits = dac_code & (dac_prev | {10{clk_late}});
 
 endmodule

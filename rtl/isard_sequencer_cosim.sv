@@ -10,7 +10,7 @@
 `timescale 1ns / 1ns
 
 module isard_sequencer_cosim (
-    input  wire [2:0]  stimulus,
+    input  wire [3:0]  stimulus,
     output wire [20:0] drive,
     output wire [11:0] result
 );
@@ -25,9 +25,10 @@ module isard_sequencer_cosim (
   wire       cal_done;
 
   isard_sequencer sequencer (
-      .clk      (stimulus[2]),
-      .rst_n    (stimulus[1]),
-      .comp     (stimulus[0]),
+      .clk      (stimulus[3]),
+      .rst_n    (stimulus[2]),
+      .comp     (stimulus[1]),
+      .clk_late (stimulus[0]),
       .sample   (sample),
       .track    (track),
       .comp_en  (comp_en),

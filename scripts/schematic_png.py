@@ -12,7 +12,7 @@ import sys
 import tempfile
 import zlib
 
-CELLS = ["comparator", "gate_generator", "sample_driver", "bit_switch"]
+CELLS = ["comparator", "gate_generator", "sample_driver", "bit_switch", "track_timing"]
 
 PIXELS_PER_UNIT = 0.75
 MAX_PIXELS = 2000

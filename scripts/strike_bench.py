@@ -89,6 +89,7 @@ def deck(strikes=STRIKES):
         "tran 50n $&stop",
         "wrdata strike.txt v(clk) v(rst_n) v(cal_done) v(valid) v(vin_source) "
         + " ".join(f"v(code{bit})" for bit in range(9, -1, -1)),
+        "shell env PYTHONPATH=$ROOT python3 -m isard.posts cputime",
         ".endc",
         ".end",
     ]

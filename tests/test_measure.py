@@ -330,7 +330,7 @@ def test_worst_error_by_node_both_orders():
 
 def test_posts_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert posts.main(["posts", "convert"]) == 1
+    assert posts.main(["posts", "track"]) == 1
     assert posts.main(["posts", "nonsense"]) == 2
 
 

@@ -199,3 +199,24 @@ def test_noise_terms_referred_to_input():
     halved, _, _ = modelbench.noise_terms(ideal(comparator_noise_v=1e-3, parasitic_farads=1024 * UNIT))
     assert halved["comparator_uv"] == pytest.approx(2000)
     assert 0 < terms["mismatch_uv"] < 1e6 * LSB
+
+
+def test_end_point_inl_with_missing_code():
+    levels = [1.0, 2.0, 2.0, 4.0, 5.0]
+    assert list(modelbench.end_point_inl(levels)) == pytest.approx([0.0, 0.0, -1.0, 0.0, 0.0])
+    assert list(modelbench.end_point_inl([1.0, 2.5, 3.5, 4.0, 5.0])) == pytest.approx([0.0, 0.5, 0.5, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("levels", [[1.0, 3.0, 2.0, 4.0], [4.0, 3.0, 2.0, 1.0], [1.0, 2.0], [1.0, float("nan"), 3.0]])
+def test_end_point_inl_falling_or_garbled_fails(levels):
+    with pytest.raises(measure.MeasureError):
+        modelbench.end_point_inl(levels)
+
+
+def test_short_bit_keeps_noise_terms_and_lowers_sndr():
+    short = ideal(bit_farads=[UNIT * (1 << bit) for bit in range(9, 2, -1)] + [2 * UNIT, 2 * UNIT, UNIT, 3 * UNIT])
+    terms, _, _ = modelbench.noise_terms(short)
+    clean, _, _ = model.simulate_sndr(ideal(), noise=False, mismatch_seed=None)
+    faulty, _, _ = model.simulate_sndr(short, noise=False, mismatch_seed=None)
+    assert terms["mismatch_uv"] > 1e6 * LSB
+    assert faulty < clean - 6

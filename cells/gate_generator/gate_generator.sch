@@ -363,10 +363,10 @@ N 2520 940 2880 940 {}
 N 2880 940 3400 940 {}
 C {devices/lab_wire.sym} 2700 940 0 0 {name=l31 sig_type=std_logic lab=cap_top}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1100 0 0 {name=Cboot model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-T {12.8 pF, 23 x the vg load, keeps
-vg - vin above 0.9 vdd at ff_hot
-with the drawn parasitics} 2540 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 1100 0 0 {name=Cboot model=cap_mim_m3_1 W=96 L=96 MF=1 spiceprefix=X}
+T {18.5 pF keeps vg - vin above 0.9 vdd at ff_hot
+with the drawn parasitics. The slow path costs
+Cboot more charge, and 16.3 pF left 0.902 vdd} 2540 1150 0 0 0.2 0.2 {}
 N 2520 1130 2520 1260 {}
 N 2520 1260 2520 1330 {}
 N 2520 1330 2520 1570 {}
@@ -389,8 +389,9 @@ C {devices/lab_pin.sym} 2280 1300 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 1300 0 1 {name=l34 sig_type=std_logic lab=vg}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2860 1000 0 0 {name=Mgate_up L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak, Mkick must overpower it} 2980 995 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 1180 0 0 {name=Mgate_hold L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.5: pulls gate_p up at track end. A 1/0.15
+device leaked enough to drain Cboot in track at ff_hot} 2980 985 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1180 0 0 {name=Mgate_hold L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2880 970 2880 940 {}
 N 2880 1000 2890 1000 {}
 N 2890 1000 2890 970 {}
@@ -407,17 +408,19 @@ N 2820 1180 2840 1180 {}
 N 2780 1090 2820 1090 {}
 C {devices/lab_pin.sym} 2780 1090 0 0 {name=l36 sig_type=std_logic lab=vg}
 N 2880 1090 3160 1090 {}
-N 3160 1090 3160 1150 {}
 N 3160 1090 3360 1090 {}
 C {devices/lab_wire.sym} 3100 1090 0 0 {name=l37 sig_type=std_logic lab=gate_p}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3140 1180 0 0 {name=Mkick L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 1180 0 0 {name=l38 sig_type=std_logic lab=track_on}
+C {devices/lab_pin.sym} 3160 1150 0 1 {name=l101 sig_type=std_logic lab=slow_gate}
 N 3160 1210 3160 1260 {}
 N 3160 1180 3260 1180 {}
 C {devices/lab_pin.sym} 3260 1180 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {pulls gate_p to cap_bot, not vss, so Mpass never
-sees more than the boost voltage on its gate} 2960 1290 0 0 0.2 0.2 {}
+T {Mgate_hold: L = 1.5 so that it pulls gate_p down only once vg - cap_bot
+nears the boost voltage, not while cap_bot follows vg up a threshold below.
+Mkick pulls slow_gate to cap_bot, not vss, so Mslow never
+sees more than the boost voltage on its gate.} 2960 1290 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3380 1090 0 0 {name=Mpass L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {n-well on cap_top. W = 2 lets vg outrun cap_top at turn-on,
@@ -463,23 +466,26 @@ N 3870 1650 3860 1650 {}
 T {==============================================================
 Bottom-plate release
 ==============================================================} -240 1200 0 0 0.3 0.3 {}
-T {cap_bot is released about 2 ns after Mkick fires, so vg is already near vdd
-when the island starts to float and cap_bot cannot be dragged below vss.} -40 1310 0 0 0.2 0.2 {}
+T {cap_bot is held at vss until vg, seen on pull_mid, passes an NMOS threshold,
+which is when Minput starts to conduct. Released earlier, the slow path would
+drag the floating island below vss; later, Minput would pull vin into Mbottom.
+release_n = NOT((pull_mid OR release) AND track_on) latches the release
+until track falls, so a strike on pull_mid cannot close Mbottom in track.
+Mrelease1_n W = 4 against Mrelease1_p 0.42/8 puts the trip close to Vth.} -40 1260 0 0 0.2 0.2 {}
 N -240 1400 640 1400 {}
 C {devices/lab_pin.sym} -240 1400 0 0 {name=l44 sig_type=std_logic lab=vdd}
 N -240 1840 3860 1840 {}
 C {devices/lab_pin.sym} -240 1840 0 0 {name=l45 sig_type=std_logic lab=vss}
 
 N -120 1600 -40 1600 {}
-C {devices/lab_pin.sym} -120 1600 0 0 {name=l46 sig_type=std_logic lab=track_on}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Mrelease1_p L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=Mrelease1_n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 1600 0 0 {name=l46 sig_type=std_logic lab=pull_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Mrelease1_p L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=Mrelease1_n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 1470 20 1400 {}
 N 20 1500 30 1500 {}
 N 30 1500 30 1470 {}
 N 30 1470 20 1470 {}
 N 20 1530 20 1600 {}
-N 20 1600 20 1670 {}
 N 20 1730 20 1840 {}
 N 20 1700 30 1700 {}
 N 30 1700 30 1730 {}
@@ -543,3 +549,72 @@ C {devices/lab_pin.sym} 580 1500 0 0 {name=l50 sig_type=std_logic lab=track_on}
 C {devices/lab_pin.sym} 580 1660 0 0 {name=l51 sig_type=std_logic lab=track_on}
 N 620 1600 2480 1600 {}
 C {devices/lab_wire.sym} 760 1600 0 0 {name=l52 sig_type=std_logic lab=bottom_gate}
+
+C {devices/lab_pin.sym} 20 1670 0 1 {name=l102 sig_type=std_logic lab=latch_stack}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=Mrelease_on_p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l104 sig_type=std_logic lab=track_on}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l105 sig_type=std_logic lab=release_n}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2140 0 0 {name=Mrelease_on_n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l107 sig_type=std_logic lab=release_n}
+C {devices/lab_pin.sym} -20 2140 0 0 {name=l108 sig_type=std_logic lab=track_on}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l109 sig_type=std_logic lab=latch_stack}
+C {devices/lab_pin.sym} 20 2140 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2140 0 0 {name=Mlatch_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2110 0 1 {name=l111 sig_type=std_logic lab=latch_stack}
+C {devices/lab_pin.sym} 280 2140 0 0 {name=l112 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2140 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {Mrelease_on_p and Mrelease_on_n: minimum size, logic only.
+Mlatch_n: minimum size, it only keeps release_n low.} -40 2230 0 0 0.2 0.2 {}
+
+T {==============================================================
+Slow turn-on
+==============================================================} 4400 440 0 0 0.3 0.3 {}
+T {Mslow charges vg from cap_top with a near-constant current, so the input
+switches turn on over about 180 to 560 ns and the bottom plates follow vg slowly.
+Mpass, at full strength, takes over once vg has reached cap_top, and then
+stays on through the track phase for the strike current on vg.} 4400 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 800 0 0 {name=Mslow L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 770 0 1 {name=l115 sig_type=std_logic lab=cap_top}
+C {devices/lab_pin.sym} 4480 800 0 0 {name=l116 sig_type=std_logic lab=slow_gate}
+C {devices/lab_pin.sym} 4520 830 0 1 {name=l117 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 4520 800 0 1 {name=l118 sig_type=std_logic lab=cap_top}
+T {0.42/2: vg rises (10 to 90 %) in about
+190 ns at ff_hot and 560 ns at ss_cold} 4600 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1000 0 0 {name=Mslow_up L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 970 0 1 {name=l119 sig_type=std_logic lab=cap_top}
+C {devices/lab_pin.sym} 4480 1000 0 0 {name=l120 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 4520 1030 0 1 {name=l121 sig_type=std_logic lab=slow_gate}
+C {devices/lab_pin.sym} 4520 1000 0 1 {name=l122 sig_type=std_logic lab=cap_top}
+T {0.42/2: turns Mslow off at track end. At 0.42/8 the fall of vg
+dragged slow_gate 0.44 V below vss (Mslow Vgs 2.1 V), and
+stronger devices drain Cboot while cap_bot follows vg} 4600 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 1200 0 0 {name=Mslow_hold L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1170 0 1 {name=l123 sig_type=std_logic lab=slow_gate}
+C {devices/lab_pin.sym} 4480 1200 0 0 {name=l124 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 4520 1230 0 1 {name=l125 sig_type=std_logic lab=cap_bot}
+C {devices/lab_pin.sym} 4520 1200 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {lvt, 1/0.15: holds slow_gate at cap_bot once Mkick drops out
+(cap_bot above vdd - Vth) while vg - cap_bot is only one
+threshold; a standard device lost to Mslow_up and vg stalled at ff_hot} 4600 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1500 0 0 {name=Mkeep L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1470 0 1 {name=l127 sig_type=std_logic lab=cap_top}
+C {devices/lab_pin.sym} 4480 1500 0 0 {name=l128 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 4520 1530 0 1 {name=l129 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 4520 1500 0 1 {name=l130 sig_type=std_logic lab=cap_top}
+T {0.42/0.5: keeps gate_p at cap_top against Mgate_hold during
+the ramp, and is switched off once gate_p has fallen} 4600 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 1700 0 0 {name=Mpass_on_p L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1670 0 1 {name=l131 sig_type=std_logic lab=cap_top}
+C {devices/lab_pin.sym} 4480 1700 0 0 {name=l132 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 4520 1730 0 1 {name=l133 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 4520 1700 0 1 {name=l134 sig_type=std_logic lab=cap_top}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1880 0 0 {name=Mpass_on_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1850 0 1 {name=l135 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 4480 1880 0 0 {name=l136 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 4520 1910 0 1 {name=l137 sig_type=std_logic lab=cap_bot}
+C {devices/lab_pin.sym} 4520 1880 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {minimum size, pass_on = NOT gate_p
+between cap_bot and cap_top} 4600 1760 0 0 0.2 0.2 {}

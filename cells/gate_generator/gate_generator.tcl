@@ -6,7 +6,7 @@
 # Sizes
 # ------------------------------------------------------------------------------
 
-set boot_side     80
+set boot_side     96
 set load_side     12
 set pump_side     10
 set divide_side   3
@@ -74,15 +74,17 @@ proc bounds {rect_list} {
 
 # Draws one transistor in a cell of its own and returns its channel span,
 # its source and drain contact columns and its gate contacts.
-proc make_transistor {cell kind w l nf} {
+proc make_transistor {cell kind w l nf {flavor ""}} {
     load $cell
-    set base [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+    set device sky130_fd_pr__${kind}_01v8$flavor
+    set base [sky130::${device}_defaults]
     set params [dict merge $base [list w $w l $l nf $nf guard 0 topc 0 botc 1]]
-    sky130::sky130_fd_pr__${kind}_01v8_draw $params
+    sky130::${device}_draw $params
     save $cell
 
     set rects [cell_rects $cell]
-    set channel [bounds [dict get $rects [expr {$kind eq "nfet" ? "nmos" : "pmos"}]]]
+    set channel_layer [expr {$kind eq "nfet" ? "nmos" : "pmos"}][string map {_ ""} $flavor]
+    set channel [bounds [dict get $rects $channel_layer]]
     lassign $channel cx1 bottom cx2 top
     set columns {}
     set low_pads {}
@@ -145,8 +147,8 @@ set track_index [dict create \
     release 8  bottom_gate 9  bottom_stack 10  on_stack 10  hold_stack 11 \
     pump_stack 12  hold_late 13  hold_late_n 14  clk_n 15  track 16  clk 17 \
     vin 18  cap_bot 19  pump_b 20  pump_a 21  boost_b 22  boost_a 23 \
-    vdd 24  vss 25]
-set track_count 26
+    vdd 24  vss 25  slow_gate 26  pass_on 27  latch_stack 28  pull_mid 29]
+set track_count 30
 set track_span [dict create]
 
 proc track_y {net} {
@@ -182,19 +184,25 @@ proc rise {net x y half_width} {
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# name  kind  finger width  length  fingers  even columns  odd columns  gate
+# name  finger width  length  fingers  even columns  odd columns  gate  flavor
 
 set wells {
     {cap_top pfet {
         {xmgate_up    0.5  0.5  1  gate_p      cap_top     vg}
         {xmpass       2    0.15 1  cap_top     vg          gate_p}
+        {xmslow       0.42 2    1  cap_top     vg          slow_gate}
+        {xmslow_up    0.42 2    1  slow_gate   cap_top     vg}
+        {xmkeep       0.42 0.5  1  cap_top     gate_p      pass_on}
+        {xmpass_on_p  0.5  0.15 1  pass_on     cap_top     gate_p}
     }}
     {vss nfet {
         {xmcascode    CASCODE 0.5 CASCODE_NF pull_mid vg   vdd}
         {xmpull       PULL 0.15 PULL_NF  vss   pull_mid    pull_gate}
-        {xmgate_hold  1    0.15 1  gate_p      cap_bot     vg}
+        {xmgate_hold  1    1.5  1  gate_p      cap_bot     vg}
+        {xmpass_on_n  0.42 0.15 1  cap_bot     pass_on     gate_p}
+        {xmslow_hold  1    0.15 1  slow_gate   cap_bot     vg         _lvt}
         {xminput      4    0.15 1  vin         cap_bot     vg}
-        {xmkick       2    0.15 1  cap_bot     gate_p      track_on}
+        {xmkick       2    0.15 1  cap_bot     slow_gate   track_on}
         {xmbottom     4    0.15 1  cap_bot     vss         bottom_gate}
         {xmcharge     2    0.15 1  cap_top     vdd         boost_a}
         {xmboost_a    1    0.15 1  vdd         boost_a     boost_b}
@@ -238,12 +246,15 @@ set wells {
         {xmdrive_n    3    0.15 1  vss         pull_gate   track_on}
         {xmbottom_a_n 1    0.15 1  bottom_gate bottom_stack track_on}
         {xmbottom_b_n 1    0.15 1  bottom_stack vss        release}
-        {xmrelease1_n 0.42 1    1  vss         release_n   track_on}
+        {xmrelease1_n 4    0.15 1  vss         latch_stack pull_mid}
+        {xmlatch_n    0.42 0.15 1  latch_stack vss         release}
+        {xmrelease_on_n 1  0.15 1  latch_stack release_n   track_on}
         {xmrelease2_n 0.42 1    1  release     vss         release_n}
     }}
     {vdd pfet {
         {xmrelease2_p 0.5  1    1  release     vdd         release_n}
-        {xmrelease1_p 0.5  1    1  vdd         release_n   track_on}
+        {xmrelease1_p 0.42 8    1  vdd         release_n   pull_mid}
+        {xmrelease_on_p 1  0.15 1  release_n   vdd         track_on}
         {xmbottom_b_p 2    0.15 1  bottom_gate vdd         release}
         {xmbottom_a_p 2    0.15 1  vdd         bottom_gate track_on}
         {xmdrive_p    3    0.15 2  vdd         pull_gate   track_on}
@@ -258,8 +269,8 @@ set tallest 0
 foreach well $wells {
     lassign $well body kind devices
     foreach device $devices {
-        lassign $device name w l nf
-        dict set geometry $name [make_transistor $name $kind $w $l $nf]
+        lassign $device name w l nf even odd gate flavor
+        dict set geometry $name [make_transistor $name $kind $w $l $nf $flavor]
         set tallest [expr {max($tallest, $w)}]
     }
 }
@@ -323,7 +334,7 @@ proc tap_strip {body x1 x2} {
 }
 
 proc place_transistor {name x even odd gate} {
-    global geometry row_y device_gap strap_y strap_x
+    global geometry row_y device_gap strap_y strap_x pull_mid_drop
     set g [dict get $geometry $name]
     set columns [dict get $g columns]
     set origin_x [expr {$x - [lindex $columns 0]}]
@@ -339,6 +350,10 @@ proc place_transistor {name x even odd gate} {
         if {$net eq "pull_mid"} {
             via1_column $cx [expr {$strap_y}]
             lappend strap_x $cx
+            if {!$pull_mid_drop} {
+                drop pull_mid $cx $strap_y
+                set pull_mid_drop 1
+            }
         } else {
             via1_column $cx [expr {$row_y + 0.16}]
             drop $net $cx [expr {$row_y + 0.16}]
@@ -372,9 +387,10 @@ proc place_transistor {name x even odd gate} {
 }
 
 # The cascode's sources join the pull-down's drains on metal2 across the top
-# of both, which keeps pull_mid out of the channel and away from the vg
-# columns; every charge that pull_mid takes during track comes from the boost
-# capacitor.
+# of both, away from the vg columns, because every charge that pull_mid takes
+# during track comes from the boost capacitor. A single drop at the first
+# column takes pull_mid to the channel for the release detector's gates.
+set pull_mid_drop 0
 set strap_y [expr {$row_y + min($cascode_w / double($cascode_nf), $pull_w / double($pull_nf)) - 0.16}]
 set strap_x {}
 

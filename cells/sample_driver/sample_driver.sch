@@ -23,8 +23,10 @@ T {==============================================================
 Top-plate switch
 ==============================================================} 1780 -460 0 0 0.3 0.3 {}
 T {L = 0.5 avoids the reverse short-channel
-Vth rise at ss_cold (about 0.14 mS there),
-W = 1 keeps leakage and injection low} 1780 150 0 0 0.2 0.2 {}
+Vth rise at ss_cold. W = 2.5 holds top within
+0.05 V at track start while the plates charge
+to vin. Wider leaks more than 0.3 LSB at ff_hot
+with top below vss in the first trial.} 1780 150 0 0 0.2 0.2 {}
 N -200 -300 1120 -300 {lab=vdd}
 N -200 300 1400 300 {lab=vss}
 N -120 0 -20 0 {lab=sample}
@@ -85,7 +87,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=Cstage3 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mlast_p L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mlast_n L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 60 0 0 {name=Cstrike model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=Mtop L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=Mtop L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l3 lab=vdd}

@@ -59,7 +59,7 @@ set chan(stage3_n) [device stage3_n $nfet [concat {w 2   l 0.15 nf 1} $n_gap]]
 set chan(stage3_p) [device stage3_p $pfet {w 3 l 0.15 nf 2 guard 0}]
 set chan(last_n)   [device last_n   $nfet {w 4 l 0.15 nf 4 guard 0}]
 set chan(last_p)   [device last_p   $pfet [concat {w 3   l 0.15 nf 1} $p_gap]]
-set chan(top)      [device top_n    $nfet [concat {w 1   l 0.5  nf 1} $n_gap]]
+set chan(top)      [device top_n    $nfet [concat {w 2.5 l 0.5  nf 1} $n_gap]]
 
 load cstage3
 sky130::${mim}_draw [dict merge [sky130::${mim}_defaults] {w 7 l 7}]
@@ -253,7 +253,7 @@ rect metal2 [expr {$x_last - 0.61}] [expr {$sgate_y - 0.15}] [expr {$xp - 0.09}]
 rect metal2 [expr {$sgate_stack - 0.3}] [expr {$sgate_y - 0.15}] [expr {$x_top + 0.13}] [expr {$sgate_y + 0.15}]
 plate_stack $sgate_stack $sgate_y 26.5
 
-set n_top [expr {$n_bottom + 1}]
+set n_top [expr {$n_bottom + 2.5}]
 rect metal2 [expr {$x_top - 0.13}] [expr {$n_top + 0.145}] [expr {$x_top + 0.13}] $sgate_y
 via via1 $x_top [expr {$n_top + 0.275}]
 
@@ -275,7 +275,7 @@ foreach {left right} {0.5 8.9  11.6 27.1} {
 # ------------------------------------------------------------------------------
 # top leaves on metal1 straight from the drain, vcm on metal2 below it.
 
-set n_mid [expr {$n_bottom + 0.5}]
+set n_mid [expr {$n_bottom + 1.25}]
 rect metal1 [expr {$x_top + 0.28}] [expr {$n_mid - 0.2}] $width [expr {$n_mid + 0.2}]
 
 via via1 [expr {$x_top - 0.395}] [expr {$n_bottom + 0.2}]

@@ -135,15 +135,15 @@ module tb_isard_sequencer;
     exp_trim[0]  = (ones >= 2);
     exp_cal_done = 1'b1;
 
-    // Conversion frames
+    // Conversion frames: DAC reset, top plate to vcm, track, sampling instant
     forever begin
-      exp_sample  = 1'b1;
       exp_comp_en = 1'b0;
       exp_bits    = MID_CODE;
       @(negedge clk);
-      exp_track = 1'b1;
+      exp_sample = 1'b1;
       @(posedge clk);
       exp_valid = 1'b0;
+      exp_track = 1'b1;
       @(negedge clk);
       exp_sample = 1'b0;
       @(posedge clk);
@@ -193,6 +193,29 @@ module tb_isard_sequencer;
                       exp_code, exp_valid, exp_cal_done));
       check(cal_done || (!track && dac_bits == MID_CODE && !valid),
             "track, DAC or valid moved during calibration");
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Switch order
+  // ----------------------------------------------------------------------------
+  // Between a rising edge and clk_late only the plates going down may have
+  // moved, and a falling edge moves no plate. The first edge after power-up
+  // finds the lines unknown until the reset reaches them; the reset test
+  // covers that.
+
+  logic [9:0] lines_before;
+
+  always @(clk) begin
+    lines_before = dac_bits;
+    #(ORDER_DELAY / 2.0);
+    if (model_active && !$isunknown(lines_before)) begin
+      if (clk)
+        check(dac_bits === (lines_before & exp_bits),
+              $sformatf("DAC lines %b before clk_late, from %b toward %b", dac_bits, lines_before, exp_bits));
+      else
+        check(dac_bits === lines_before, $sformatf("DAC lines moved on a falling edge: %b to %b",
+                                                   lines_before, dac_bits));
     end
   end
 

@@ -45,6 +45,7 @@ Rows not met or not built yet are listed in `signoff/pending`.
 ## Setting up
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim for Icarus, xschem, Magic and netgen, KLayout with its Python module (for the layout plots), Icarus Verilog, Yosys, OpenSTA (`sta`), python3 with its venv module, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK in `$PDK_ROOT`, and the project's sign-off tool `signoff`.
+The Makefile takes `/opt/pdk` for `PDK_ROOT` when the environment has none and exports it with `PDK`, because Magic's start-up file reads the kit's location from the environment.
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`.
 The checkout must lie in a folder whose path is in lower case, because ngspice folds the path of the co-simulated sequencer to lower case.
