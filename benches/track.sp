@@ -171,6 +171,7 @@ xsample  vdd 0 sample top vcm sgate sample_driver
 + v(vg) v(top) v(sgate) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd)
 + v(xgate.boost_a) v(xgate.boost_b) v(xgate.cap_top) v(xgate.cap_bot) v(xgate.gate_p)
 + v(xgate.hold_late) v(xgate.track_on) v(xgate.pull_gate) v(xgate.pull_mid)
++ v(xgate.slow_gate) v(xgate.pass_on)
 + v(hold) v(hold_n) v(clk_late)
 + v(xbit9.ref_gate) v(xbit8.ref_gate) v(xbit7.ref_gate) v(xbit6.ref_gate) v(xbit5.ref_gate)
 + v(xbit4.ref_gate) v(xbit3.ref_gate) v(xbit2.ref_gate) v(xbit1.ref_gate) v(xbit0.ref_gate)
@@ -270,7 +271,7 @@ let ngate6  = v(vg)
 let ndrain6  = v(xgate.gate_p)
 let nsource6  = v(xgate.cap_bot)
 let ngate7  = v(xgate.track_on)
-let ndrain7  = v(xgate.gate_p)
+let ndrain7  = v(xgate.slow_gate)
 let nsource7  = v(xgate.cap_bot)
 let ngate8  = v(xgate.pull_gate)
 let ndrain8  = v(xgate.pull_mid)
@@ -344,6 +345,12 @@ let nsource30 = v(bd)
 let ngate31 = v(xbitd.ground_gate)
 let ndrain31 = v(bd)
 let nsource31 = 0 * v(vdd)
+let ngate32 = v(vg)
+let ndrain32 = v(xgate.slow_gate)
+let nsource32 = v(xgate.cap_bot)
+let ngate33 = v(xgate.gate_p)
+let ndrain33 = v(xgate.pass_on)
+let nsource33 = v(xgate.cap_bot)
 
 * PMOS terminals (gate, drain, source)
 let pgate1  = v(xgate.gate_p)
@@ -385,11 +392,23 @@ let psource12 = v(vref)
 let pgate13 = v(xbitd.ref_gate)
 let pdrain13 = v(bd)
 let psource13 = v(vref)
+let pgate14 = v(xgate.slow_gate)
+let pdrain14 = v(vg)
+let psource14 = v(xgate.cap_top)
+let pgate15 = v(vg)
+let pdrain15 = v(xgate.slow_gate)
+let psource15 = v(xgate.cap_top)
+let pgate16 = v(xgate.pass_on)
+let pdrain16 = v(xgate.gate_p)
+let psource16 = v(xgate.cap_top)
+let pgate17 = v(xgate.gate_p)
+let pdrain17 = v(xgate.pass_on)
+let psource17 = v(xgate.cap_top)
 
 let oxide_max_v  = 0
 let vds_on_max_v = 0
 
-foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33
   let gate_drain  = abs(ngate$i - ndrain$i)
   let gate_source = abs(ngate$i - nsource$i)
   let oxide = vecmax(window * (gate_drain + gate_source + abs(gate_drain - gate_source)) / 2)
@@ -399,7 +418,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   let vds_on_max_v = (vds_on_max_v + vds_on + abs(vds_on_max_v - vds_on)) / 2
 end
 
-foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let gate_drain  = abs(pgate$i - pdrain$i)
   let gate_source = abs(pgate$i - psource$i)
   let oxide = vecmax(window * (gate_drain + gate_source + abs(gate_drain - gate_source)) / 2)

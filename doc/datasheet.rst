@@ -91,8 +91,8 @@ ff_hot   ff      1.98    105    low
 ==========
 
 The table below gives each row of the specification with its figure at each corner, and the run and view that made it.
-"Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
-"CI run" is the whole ``.ci/run`` of commit c084109 on a clean clone with an empty home folder (design notes, section 6); the ``make model-records`` runs of the model bench (design notes, section 5) gave the same model figures.
+"Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches, the track timing cell and the capacitor array as schematics with estimated wire loads.
+"CI run" is the whole ``.ci/run`` of commit ee3ffa9 on a clean clone with an empty home folder (design notes, section 6).
 A dash marks a corner at which the row is not set.
 
 .. list-table::
@@ -107,7 +107,7 @@ A dash marks a corner at which the row is not set.
      - Run
      - View
    * - dc_error_typical, dc_error (at most 3 LSB)
-     - 0
+     - 1
      - 0
      - 0
      - 1
@@ -135,7 +135,7 @@ A dash marks a corner at which the row is not set.
      - strike, CI run
      - extracted core
    * - power (under 12 uW)
-     - 5.27 uW
+     - 7.59 uW
      - \-
      - \-
      - \-
@@ -143,65 +143,72 @@ A dash marks a corner at which the row is not set.
      - extracted core, routed sequencer
    * - offset_trimmed (at most 2 mV, 16 samples)
      - 0 to 0.4 mV
-     - 0 to 0.4 mV
+     - 0 mV
      - 0 mV
      - 0 to 0.4 mV
      - trim, CI run
      - extracted comparator and trim array
-   * - offset_untrimmed, reported (sigma of 16 samples)
-     - 8.6 mV
-     - 5.1 mV
-     - 9.2 mV
-     - 15.5 mV
+   * - offset_untrimmed, reported (sample standard deviation of 16)
+     - 8.8 mV
+     - 5.4 mV
+     - 9.7 mV
+     - 16.5 mV
      - trim, CI run
      - extracted comparator and trim array
    * - input_switch_on (at most 0.5 LSB, at 1.62 V and -40 C)
-     - 0.00006
-     - 0.00012
+     - 0.0029
+     - 0.0028
      - \-
-     - 0.00056
+     - 0.0023
      - track, CI run
      - extracted gate generator and sample driver
    * - gate_startup (at most 12 cycles)
-     - 1.33
-     - 1.34
-     - 1.35
-     - 1.32
+     - 2.02
+     - 2.19
+     - 2.20
+     - 1.95
      - track, CI run
      - extracted gate generator and sample driver
    * - sndr (at least 55 dB)
-     - 61.75 dB
-     - 61.41 dB
-     - 61.29 dB
-     - 61.33 dB
+     - 61.35 dB
+     - 61.71 dB
+     - 61.59 dB
+     - 61.27 dB
      - model, CI run
      - model on extracted-core block runs
    * - sndr_stretch (at least 58 dB)
-     - 61.75 dB
-     - 61.41 dB
-     - 61.29 dB
-     - 61.33 dB
+     - 61.35 dB
+     - 61.71 dB
+     - 61.59 dB
+     - 61.27 dB
      - model, CI run
      - model on extracted-core block runs
    * - model_agreement (at most 1 LSB)
-     - 0
+     - 1
      - 0
      - 0
      - 1
-     - model, CI run
+     - convert, CI run
      - model against the extracted core
+   * - stress_margin, own row (at least 0 V), not met
+     - -0.52 V
+     - -0.49 V
+     - -0.51 V
+     - -0.50 V
+     - convert, CI run
+     - extracted core
    * - trim_step, own row (at most 1 mV)
      - 0.44 mV
      - 0.27 mV
      - 0.34 mV
-     - 0.54 mV
+     - 0.56 mV
      - trim_span, CI run
      - extracted comparator and trim array
    * - trim_range, own row (at least 25 mV)
      - 54.4 mV
      - 33.1 mV
      - 41.9 mV
-     - 68.1 mV
+     - 70.6 mV
      - trim_span, CI run
      - extracted comparator and trim array
    * - logic_bench, logic_reset (0)
@@ -212,30 +219,33 @@ A dash marks a corner at which the row is not set.
      - logic, CI run
      - RTL in Icarus
    * - flow rows (0 violations, slack at least 0)
-     - 0 violations, setup 80.458 ns, hold 0.122 ns at the slow and fast corners
+     - 0 violations, setup 11.339 ns, hold 0.157 ns at the slow and fast corners
      - \-
      - \-
      - \-
      - flow, CI run
      - routed sequencer
 
+The codes of the convert bench are exact for every input at ss_cold and ss_hot; at tt the inputs at 139.5 and 291.5 LSB read 138 and 290, and at ff_hot also 470.5 LSB reads 469, while the model reads all eight exactly (section 11).
+The gate start-up is counted from the supply ramp to the first track phase whose vg lies within 2 % of its settled level; it rose from 1.3 cycles because track now starts half a cycle later in the frame.
+
 5.1 Power
 ---------
 
 The power row counts the converter's supply, reference and vcm currents from a transient of the whole converter at tt, averaged over four frames after calibration, and the sequencer's power from OpenSTA on the routed sequencer with its parasitics, under the activity of the sequencer's power testbench.
-The table below gives the parts from the CI run on the extracted core; a ``signoff sim`` of the power bench before it gave the same figures.
+The table below gives the parts from the CI run on the extracted core.
 
 ===================================== =========
 Part                                  uW
 ===================================== =========
-analog (vdd, vref and vcm)            2.53
-sequencer, internal                   1.98
-sequencer, switching                  0.75
-sequencer, leakage                    0.001
-total                                 5.27
+analog (vdd, vref and vcm)            3.46
+sequencer, internal                   3.14
+sequencer, switching                  1.00
+sequencer, leakage                    0.002
+total                                 7.59
 ===================================== =========
 
-The sequencer's clock tree (five clkbuf_16 buffers) takes 0.94 uW of its 2.74 uW.
+The analog part rose from 2.53 uW with the track timing cell's order delay (about 1.0 uW at tt, 0.47 pC at each of 1.2 million clock edges a second) and the slow turn-on of the input switches; the sequencer's rose from 2.74 uW with the ten falling-edge flops that hold the DAC code for the switch order (58 flops against 48).
 
 6. Model
 ========
@@ -245,32 +255,33 @@ It samples the input through the input network's tracking time constant, adds th
 The comparator noise is an estimate from .noise: ngspice has no periodic noise analysis, so the comparator is held in its integration phase and the input-referred density is weighted by the integration time.
 The SNDR row is judged on a window-free, coherent record of 1024 codes of a sine at 99 % of full scale near 25 kHz (24.95 kHz), with noise and mismatch on.
 
-The table below gives the model bench's figures at each corner, from the model runs.
+The table below gives the model bench's figures at each corner from the CI run, with the agreement from the convert bench of the same run.
 
 ============================== ======= ======= ======= =======
 Figure                         tt      ss_cold ss_hot  ff_hot
 ============================== ======= ======= ======= =======
-attenuation                    0.951   0.961   0.962   0.936
+attenuation                    0.950   0.961   0.961   0.936
 array (pF)                     2.709   3.540   3.540   2.029
-top-plate parasitic (pF)       0.140   0.143   0.141   0.138
+top-plate parasitic (pF)       0.142   0.145   0.143   0.139
 comparator noise at its input  99 uV   61 uV   111 uV  150 uV
-comparator noise, input (uV)   104     64      115     160
+comparator noise, input (uV)   104     64      115     161
 kT/C, input (uV)               40      31      39      52
 quantization (uV)              423     423     423     423
-mismatch INL, input (uV)       53      53      53      53
-tracking, input (uV)           11      6       11      0.1
-tracking time constant (ns)    19.3    38.1    49.2    13.3
-tracking HD2 (dBc)             -95.7   -102.3  -96.9   -136.2
-trimmed offset (mV)            0       0       0       0.4
-hold drift (LSB)               0.007   0.002   0.014   0.021
-SNDR, 1024 codes (dB)          61.75   61.41   61.29   61.33
-agreement (LSB)                0       0       0       1
+mismatch INL, input (uV)       53      53      53      54
+tracking, input (uV)           13      5       13      1.3
+tracking time constant (ns)    10.5    17.5    21.9    7.6
+tracking HD2 (dBc)             -95.2   -101.9  -97.5   -113.2
+trimmed offset (mV)            0       0.4     0       0
+hold drift (LSB)               0.009   0.006   0.028   0.043
+SNDR, 1024 codes (dB)          61.35   61.71   61.59   61.27
+agreement (LSB)                1       0       0       1
 ============================== ======= ======= ======= =======
 
 The tracking time constant includes the delay from the sample edge to the opening of the top-plate switch, which is common to every level and so shifts only the phase; the level-dependent part gives the distortion.
-At ff_hot three inputs that follow a high input read one code high in the transistor run, which the model does not reproduce (design notes, section 2.9).
+It fell from 19.3 ns at tt with the 2.5 um top-plate switch.
+At tt and ff_hot the low inputs read one code low in the transistor run, which the model does not reproduce (design notes, section 2.10).
 
-The long records below are outside CI (``make model-records``): DNL and INL over 200 mismatch seeds with noise off, and the SNDR of a 4096-point record over 10 seeds with noise and mismatch on.
+The long records below are outside CI (``make model-records``, run on the design before the frame change, design notes, section 5): DNL and INL over 200 mismatch seeds with noise off, and the SNDR of a 4096-point record over 10 seeds with noise and mismatch on.
 
 ======== ========= ========= ========= ========= =========== ============
 Corner   DNL max   DNL p99   INL max   INL p99   SNDR min    SNDR mean
@@ -300,7 +311,7 @@ Every sample is left within 0.4 mV after trim, against the 2 mV row.
 
 Each hardened node is struck eight times with a double-exponential current (rise 5 ps, decay 100 ps) during conversion, with the input at 100.5 LSB.
 sgate is struck at 2 ns before, at, 1 ns and 3 ns after the sampling instant, just after a decision edge, a DAC update and the frame start, and just before the last decision.
-vg is struck at 2 ns before and at the sampling instant, around the release of track (2 ns before, at and 1 ns after), just after a decision edge and a DAC update, and while it is high in track.
+vg is struck at 2 ns before and at the sampling instant, around the release of track (2 ns before, at and 1 ns after), just after a decision edge and a DAC update, and just after the falling edge of cycle 0, where the top-plate switch closes and vg is held low.
 The table below gives the result per node.
 
 .. list-table::
@@ -313,23 +324,23 @@ The table below gives the result per node.
    * - tt, 250 fC
      - 14
      - 0
-     - 7
+     - 12
    * - ss_hot, 250 fC
      - 14
      - 0
-     - 3
+     - 6
    * - tt, 500 fC
      - 14
-     - 0
-     - 13
+     - 1
+     - 24
    * - ss_hot, 500 fC
      - 14
      - 0
-     - 5
+     - 11
 
-These figures come from the clean-clone CI run on the extracted core.
+These figures come from the clean-clone CI run of commit ee3ffa9 on the extracted core; the worst vg errors were 7, 3, 13 and 5 LSB in the landed design before the frame change and the slow turn-on.
 The two corrupted codes in every run are the vg strikes at 2 ns before and at the sampling instant.
-The curves below give vg and sgate under a 250 fC strike while the converter holds, from benches/strike_node.sp at tt on the extracted gate generator and sample driver (``make datasheet-plots``, with the cells of the tt model run).
+The curves below give vg and sgate under a 250 fC strike while the converter holds, from benches/strike_node.sp at tt on the extracted gate generator and sample driver (``make datasheet-plots``, with the cells of the tt model run before the frame change).
 
 .. image:: figures/strike_nodes.png
 
@@ -363,25 +374,31 @@ Each has its own configuration of kind analog with one row on the block alone, a
      - 71.6 ns
      - 21.8 ns
    * - trim_array
-     - 66.8 x 78.5
+     - 54.6 x 78.5
      - imbalance at code 128, at most 0.5 units
      - 0.091
      - 0.117
      - 0.101
    * - gate_generator
-     - 139.8 x 108.1
+     - 155.8 x 126.9
      - boost ratio at vin 1.5 V, at least 0.9
-     - 0.924
-     - 0.921
-     - 0.920
+     - 0.922
+     - 0.923
+     - 0.912
+   * - gate_generator
+     - 
+     - vg rise from 10 to 90 % with eleven input-switch loads, at least 50 ns
+     - 298 ns
+     - 555 ns
+     - 190 ns
    * - sample_driver
      - 34.05 x 15.2
      - sgate peak under 250 fC, at most 0.3 V
-     - 0.081 V
-     - 0.080 V
-     - 0.086 V
+     - 0.079 to 0.085 V
+     - 
+     - 
 
-The comparator and gate generator figures come from the clean-clone CI run, the others from ``signoff run`` of each cell's configuration; all are on the extracted cells.
+The comparator figures come from the clean-clone CI run of commit c084109, the others from ``signoff run`` of each cell's configuration after the gate generator's slow turn-on and the 2.5 um top-plate switch; all are on the extracted cells.
 
 10. Schematics
 ==============
@@ -393,21 +410,23 @@ The plots below are written by ``make schematic-png``.
 .. image:: figures/schematic_gate_generator.png
 .. image:: figures/schematic_sample_driver.png
 .. image:: figures/schematic_bit_switch.png
+.. image:: figures/schematic_track_timing.png
 
 11. Known limits and open items
 ===============================
 
 The items below are open, and each stands in ``signoff/pending``, which CI prints.
 
-- Device stress: gate oxide up to 2.30 V and conducting Vds up to 1.91 V at ss_cold (1.62 V) in the track bench on the drawn cells, because the MSB plate floats at track start and at the DAC reset (design notes, section 2.8).
-- The untrimmed offset sigma is 8.6 mV at tt and 15.5 mV at ff_hot against the 6 mV budget; the trim covers it (trim codes 68 to 195 of 0 to 255) and the trimmed offset meets its row.
-- A strike on vg in the last few ns before the sampling instant corrupts the code by up to 7 LSB at 250 fC, so the strike rows are met with no margin (14 of 16).
-- At the crossing ff at 1.98 V and 105 C with passives high the comparator's untrimmed flip level lies more than 0.5 LSB from zero, and some crossing runs were not made.
+- Device stress (row stress_margin, at least 0 V): -0.49 to -0.52 V at the four corners in the convert bench. The plates no longer float at track start or track end, but a plate held through its switch is dragged below ground while the floating top plate falls at the DAC reset, by up to 0.5 V on the MSB plate (design notes, section 2.10).
+- The untrimmed offset sigma is 8.8 mV at tt and 16.5 mV at ff_hot against the 6 mV budget; the trim covers it (trim codes 66 to 193 of 0 to 255) and the trimmed offset meets its row.
+- A strike on vg in the last few ns before the sampling instant corrupts the code by up to 12 LSB at 250 fC and 24 LSB at 500 fC (tt), so the strike rows are met with no margin (14 of 16).
+- Striking vg and sgate in the same frame, which would halve the strike bench's frames, is not done, because with both vg strikes near the sampling instant still corrupting a code each, a wrong code counted against both strikes of its frame would read 12 of 16.
+- At three crossings the comparator's untrimmed flip level lies more than 0.5 LSB from zero (the converter trims it); at ff, 1.62 V and 105 C the track bench samples 2.1 LSB high because vin sits 1.4 mV above its source while tracking 0 V, while the convert bench reads every code exactly there; at ff, 1.98 V, 105 C with passives high the top plate falls to -0.21 V after track end (design notes, section 4).
 - The 64-sample offset run outside CI was run at tt only: 0 to 0.4 mV after trim, untrimmed sigma 7.4 mV (design notes, section 2.7).
 - In a trim run with coarser time steps than the bench uses, the comparator output fell at the start of a rising clock edge, before the sequencer took it, and a trim bit was lost; the cause is not found (design notes, section 2.7).
-- CI takes longer than the 30 minutes aimed at on 8 cores (design notes, section 6).
 
 The limits below are met rows with little margin, recorded here and not listed as open.
 
-- At ff_hot three DC inputs that follow a high input sit within numerical noise of a code edge and read one code high (dc_error 1 LSB against 3), which the model does not reproduce, so model_agreement is 1 LSB there, at its limit (design notes, section 2.9).
+- At tt and ff_hot the DC inputs that follow a high input read one code low (139 as 138, 291 as 290, and 470 as 469 at ff_hot; dc_error 1 LSB against 3), which the model does not reproduce, so model_agreement is 1 LSB there, at its limit (design notes, section 2.10). The landed design read three of them one code high at ff_hot.
+- The top-plate switch's leakage in the first bit trial of a full-scale input, with the top plate near -0.12 V, gives 0.29 LSB of droop a frame at ff_hot against the plan's 0.3 LSB.
 - The model's SNDR leaves about 6 dB over the 55 dB row at every corner. Its comparator term is an estimate from .noise, and the model does not carry kickback or the recovery of vcm after a large step.

@@ -339,6 +339,7 @@ Long-channel delay chains kick their own nodes.
    The stress probe found the inner nodes of the L = 4 um inverter chains at -0.58 V and vdd + 0.52 V (track_timing, and the gate generator's chain, which the bit switches had too).
    In triode a 4 um channel couples half of its gate capacitance to the output, and a weak L = 4 device holds that node, so each input edge kicks it past the rail and puts up to 2.4 V across the next gate.
    These chains are logic and are reported in ``logic_margin_v``; the track_timing chains are redrawn as described below.
+   The gate generator keeps its chain, which sets logic_margin_v at -0.45 V at tt, -0.39 V at ss_cold (its release latch), -0.41 V at ss_hot and -0.52 V at ff_hot in the clean-clone CI run of commit ee3ffa9; redrawing it as the track timing cell's delays is left for the gate generator's next layout change.
 
 Top plate dragged at the DAC reset.
    With the top plate floating, the plates that go down pull it down by their share of vref, and every plate held by a switch follows through the switch's resistance by R C dV/dt.
@@ -384,16 +385,18 @@ Delays without long-channel chains.
    Every inner node stays within 0.1 V of the rails at ss_cold, tt and ff_hot; the order delay draws 0.47 pC an edge at tt (1.0 uW at 1.2 million edges a second) against 0.14 pC for the old chain.
 
 Stress row not met.
-   The convert bench (``signoff sim`` at every corner, extracted gate generator, sample driver, comparator and trim array) gives stress_margin_v of -0.52 V at tt, -0.49 V at ss_cold, -0.51 V at ss_hot and -0.50 V at ff_hot, against -0.36 V for the landed design at tt in the same measurement.
+   The convert bench (clean-clone CI run of commit ee3ffa9, extracted gate generator, sample driver, comparator and trim array) gives stress_margin_v of -0.52 V at tt, -0.49 V at ss_cold, -0.51 V at ss_hot and -0.50 V at ff_hot, against -0.36 V for the landed design at tt in the same measurement (a ``signoff sim`` of the convert bench on the landed cells).
    The worst devices are the MSB's reference and ground switches, followed by the reference switches of the other bits at about -0.28 V.
    With the top plate floating at the DAC reset, the plates that go down pull it down fast, and a plate held at ground through its switch is pulled below ground by R C dV/dt; after code 470 the MSB plate, held by a 0.42 um ground switch while bits 8 to 0 fall, reaches about -0.5 V.
    The three recorded attempts are the frame and switch order with the track timing cell, the slow input-switch turn-on with the wider top-plate switch, and the matched makes at track end; they cure the floating plates at track start and track end but not the drag at the DAC reset.
-   A held plate stays inside the rails only if the plates that move do so slowly against the holders' time constants, so the next step is a slew-limited make in the bit switch (a switch that turns on over tens of ns and off at once) with each bit's switches scaled to its capacitance.
+   Whenever the floating top plate moves, a plate held at ground is pulled below it by R C dV/dt, and the ground switch's gate (at vdd) and the reference switch's gate (at vdd while off) then see vdd plus that dip, so no switch of finite resistance gives a margin of exactly 0 V with gates driven between the rails.
+   A slew-limited make in the bit switch (a switch that turns on over tens of ns and off at once, with each bit's switches scaled to its capacitance) would shrink the dip to tens of mV, and switch-gate levels with headroom (the reference switch's off level at vref rather than vdd, for example) would absorb what is left; both are the next step.
    The row stands in ``signoff/pending`` with its best figure.
 
-Codes one low after a high input.
-   With the changes above, the convert bench reads 138, 290 and 469 for the inputs at 139.5, 291.5 and 470.5 LSB at ff_hot (138 and 290 at tt), each in the frame after a high input, and every code exactly at ss_cold and ss_hot; the model reads them exactly, so agreement_lsb is 1, at its limit, at tt and ff_hot.
-   The landed design read three of these codes one high at ff_hot, so the history effect of the design notes, section 2.9, remains, now in the other direction; its cause is not found yet.
+Low inputs read one code low.
+   With the changes above, the convert bench reads 138 and 290 for the inputs at 139.5 and 291.5 LSB at tt, and also 469 for 470.5 LSB at ff_hot, and every code exactly at ss_cold and ss_hot (clean-clone CI run of commit ee3ffa9); the model reads all eight exactly, so agreement_lsb is 1, at its limit, at tt and ff_hot.
+   The strike bench's unstruck frames, which all hold 100.5 LSB, read 99 at tt and 100 at ss_hot in the same run, so at tt the error is not left by a high input in the frame before: a low input, whose first decisions all lie far above balance, reads about 0.5 mV lower at the comparator.
+   The landed design read three low inputs one code high at ff_hot and exactly at tt; the comparator's flip level after a run of decisions far from balance (section 2.8) is the likely shared cause, and it is not mended yet.
 
 CPU time of a deck.
    ngspice 45 reports no CPU time of its own: ``rusage cputime`` prints nothing and "Total analysis time" is wall time.
@@ -445,43 +448,60 @@ sgate held at every instant at both corners.
 4. Corner crossings
 ===================
 
-``make crossings`` runs the blocks' shortest benches at the crossings of the specification's ranges: ss at 1.62 V and -40 C (the ss_cold corner), ff at 1.62 V and 105 C (ff_low_supply), ss with resistors and capacitors low at 1.62 V and 105 C (ss_passives_low), and ff with them high at 1.98 V and 105 C (ff_passives_high).
-The table below gives what was run; the converter bench at ss_cold is the CI run's.
+``make crossings`` runs the blocks' shortest benches and the convert bench at the crossings of the specification's ranges: ss at 1.62 V and -40 C (the ss_cold corner), ff at 1.62 V and 105 C (ff_low_supply), ss with resistors and capacitors low at 1.62 V and 105 C (ss_passives_low), and ff with them high at 1.98 V and 105 C (ff_passives_high).
+It was run on commit ee3ffa9 with the track bench's device list of the next commit (``signoff sim``, extracted gate generator, sample driver, comparator and trim array), the four crossings side by side, in 7 minutes 48 seconds of wall time and 46 minutes of user CPU time.
+The table below gives what it printed.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - ss_cold
      - ff_low_supply
      - ss_passives_low
      - ff_passives_high
-   * - convert (error, extracted core)
-     - 0 LSB, all eight codes exact, 51 cycles
-     - not measured: the run logged time-reversal messages of the co-simulation (1 ps tick, before the change to 1 ns), and was not repeated
-     - not run
-   * - track (input error, start-up)
-     - 0.00055 LSB at 1.62 V and -40 C, 0.20 LSB at 105 C; 1.33 cycles
-     - 0.00061 LSB; 1.34 cycles, and 49.3 cycles in the run at -40 C (no row there, cause not looked into)
-     - 0.00056 LSB; 1.33 cycles
-   * - track (largest oxide voltage, conducting Vds)
-     - 2.43 V, 2.32 V
-     - 2.29 V, 1.81 V
-     - 2.38 V, 1.93 V
+   * - convert (error, agreement, calibration)
+     - 0 LSB, 0 LSB, 51 cycles
+     - 0 LSB, 0 LSB, 51 cycles
+     - 0 LSB, 0 LSB, 51 cycles
+     - 0 LSB, 0 LSB, 51 cycles
+   * - convert (stress_margin_v)
+     - -0.489 V
+     - -0.459 V
+     - -0.441 V
+     - -0.565 V
+   * - track (input error at the corner; at 1.62 V and -40 C)
+     - 0.0028 LSB; 0.0028 LSB
+     - 2.11 LSB; 0.0023 LSB
+     - 0.011 LSB; 0.0024 LSB
+     - 0.0033 LSB; 0.0027 LSB
+   * - track (top_rise_v, top_low_v)
+     - 0.031 V, -0.129 V
+     - 0.030 V, -0.115 V
+     - 0.027 V, -0.115 V
+     - 0.045 V, -0.211 V
    * - trim_span (step, range)
+     - 0.270 mV, 33.1 mV
      - 0.466 mV, 58.1 mV
      - 0.343 mV, 41.9 mV
      - 0.564 mV, 70.6 mV
    * - sample_driver_strike (sgate peak, 250 fC)
+     - 0.079 V
      - 0.098 V
      - 0.113 V
      - 0.081 V
    * - comparator decision at 0.5 LSB, code 128
-     - failed with the 47 kOhm-fed bench (flip level shift, section 2.5), not repeated
-     - as ff_low_supply
-     - 3 wrong decisions of ten with both inputs fed through 1 kOhm: the flip level at code 128 lies more than 0.5 LSB away there
+     - 0 wrong of ten, 92.6 ns
+     - 3 wrong of ten
+     - 3 wrong of ten
+     - 3 wrong of ten
 
-The ss_cold blocks were run in CI at that corner (``convert``, ``track``, ``trim``, ``trim_span``, and the cell configurations).
-The comparator's wrong decisions at ff_passives_high come from its untrimmed flip level; the converter trims it, but the comparator's own row misses at that crossing, which stands in ``signoff/pending``, as do the runs not made.
+Every row of the converter configuration holds at every crossing but stress_margin, which misses there as at the corners.
+At ff_low_supply the track bench's input error is 2.11 LSB at the crossing's own 105 C: while tracking 0 V, vin sits 1.43 mV above its source, so about 1.4 uA flows into vin through its 1 kOhm.
+The likely path is the off-state leakage of the vg pull-down (Mcascode and the 24 um Mpull) at ff and 105 C, which Cboot passes to cap_bot and through Minput to vin; the landed design gave 0.20 LSB there, and the cause of the rise is not confirmed.
+The convert bench at the same crossing reads every code exactly, so the converter's rows hold there; the difference between the two benches is not explained yet.
+The comparator's wrong decisions come from its untrimmed flip level at code 128, which lies more than 0.5 LSB away at those crossings; the converter trims it.
+At ff_passives_high the top plate falls to -0.211 V after track end, below the -0.15 V bound of the plan, because the matched makes of section 2.10 were tuned at the three corners of the converter.
 
 5. Model records
 ================
@@ -507,25 +527,25 @@ The model's own faults: with bits 3 and 2 swapped in the array the model gives 4
 6. Run times
 ============
 
-A whole ``.ci/run`` of commit c084109 on a clean clone, with an empty home folder and nothing else running on the machine, exited 0 after 4873 s (81 minutes).
-Every configuration ended SIGNOFF PASS: the converter configuration passed all 17 of its spec items in 3448 s and caught its three planted faults in 1316 s, of which the crossed bit plates took 1313 s (the model bench at four corners, two at a time, 10 to 12 minutes each, agreement 4 LSB at every corner with codes 616 and 474 as predicted) and the other two 450 s and 2 s beside it.
-The table below gives each bench's wall time from its run folder (first file to last), with up to eight simulations at once, on the extracted core.
-On this machine a run with seven others beside it takes about twice the CPU time of the same run alone.
+A whole ``.ci/run`` of commit ee3ffa9 on a clean clone, with an empty home folder, the shared folder beside it and nothing else running on the machine, exited 0 after 19 minutes 47 seconds of wall time and 136 minutes of user CPU time.
+The converter configuration ended SIGNOFF OPEN, with 17 of its 18 spec items passed in 1016 s (stress_margin, listed in ``signoff/pending``, is the one open) and its three planted faults caught in 117 s; every cell configuration ended SIGNOFF PASS.
+The table below gives each bench's CPU time in that run, as the benches print it (cpu_s), with up to eight simulations at once.
 
-============== ================= ================================================
-Bench          Wall time (min)   Run
-============== ================= ================================================
-convert        14.9 to 18.0      each corner, eight conversions, 152 cycles
-strike         24.5 to 26.5      each corner and charge, seventeen frames
-model          13.7 to 14.7      each corner: its converter run of 152 cycles, with the array, noise, tracking and trim runs beside it (about 3 minutes of them)
-power          13.2              tt, with the sequencer's own flow beside it (3.4 minutes)
-trim           1.3 to 4.5        a sample, trimmed pass and code-128 pass, with the wider passes where the offset lies outside the narrow ones
-track          3.4 to 4.0        each of seven runs
-trim_span      5.5 to 5.9        each corner
-flow           4.5               the sequencer's OpenROAD flow
-============== ================= ================================================
+============== ====== ================= ================================================
+Bench          Runs   CPU a run (s)     Run
+============== ====== ================= ================================================
+trim           64     39 to 97          a sample: trimmed pass and code-128 pass, with the wider passes where the offset lies outside the narrow ones
+strike         4      405 to 442        each corner and charge, seventeen frames
+convert        4      302 to 342        each corner: 152 cycles of the converter, with the model's array, noise, tracking and trimmed runs beside it
+track          7      68 to 78          each corner and the row's points at 1.62 V and -40 C
+model          4      96 to 111         each corner, block runs only
+trim_span      4      96 to 107         each corner
+power          1      377               tt, with the sequencer's own flow beside it
+flow           1      149               the sequencer's OpenROAD flow
+logic          1      0.4               both Icarus testbenches
+============== ====== ================= ================================================
 
-Summed, the benches take about 445 minutes of wall time in their slots, about 56 minutes on 8 slots, and the model fault adds 22 minutes after them, so CI is well above the 30 minutes aimed at and the 45 allowed; it stands in ``signoff/pending`` (ci_time).
-The largest parts are the four strike runs (each the 51-cycle calibration and seventeen frames), the 64 trim samples, and the three converter runs of 152 cycles at each corner (convert, model) with the power run.
-Cuts not yet made: one track-delay and hold generator shared by the eleven bit switches in place of eleven copies (a third of the converter's transistors, a change of the architecture that goes to review first), the model bench's converter run split in two shorter runs beside each other, and fewer frames in the strike runs by striking both nodes in one frame where the strikes cannot interact.
-The earlier run of commit 53f692d took 3261 s (spec stage 2948 s, faults 222 s) before the model bench and its fault were added.
+The spec stage's benches took 128 CPU-minutes in 17 minutes of wall time, so the eight cores were nearly full, and the trim samples take more than a third of it.
+The cuts against the run of commit c084109 (81 minutes, spec stage 57 minutes, faults 22 minutes): the converter runs once a corner instead of twice, because the convert bench runs the model's block runs beside it and the model bench keeps block runs only; the model fault is seen by the block-only model bench (about 100 s a corner); and the eleven delay chains of the bit switches became one track timing cell (350 transistors instead of 466). A convert run with its block runs took 276 s of CPU time on the landed cells and 302 to 342 s here, on a loaded machine, with the new cells; the two were not measured under equal load.
+Striking vg and sgate in one frame would halve the strike bench's frames, but it is not done: both vg strikes near the sampling instant still corrupt their codes, so with a wrong code counted against both strikes of its frame the strike rows would read 12 of 16.
+The earlier runs may have been made on another machine of the same kind, and the same CI has taken twice as long on one such machine as on another, so the two figures compare the cuts only roughly.

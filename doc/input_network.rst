@@ -173,24 +173,31 @@ vg falls below 0.4 V within 3.1 ns of track falling, long before hold rises.
 5. Results
 ==========
 
-All figures are from the schematics (with junction areas and wire estimates),
-simulated in ngspice with the benches named below. The track bench runs five
-frames from a supply ramp, with vin at 1.5, 0, 0.5, 1.0 and 1.5 V. Its sampling
-error compares the sampled charge, taken from V(top) - vcm and the
-unit-weighted mean of V(bot) - vin just before sample falls, with the ideal
-charge.
+The gate generator and sample driver are extracted from their layouts, and the
+bit switches, the track timing cell and the cdac are schematics with junction
+areas and wire estimates, simulated in ngspice with the benches named below.
+The track bench runs five frames from a supply ramp, with vin at 1.5, 0, 0.5,
+1.0 and 1.5 V, and the bit lines follow the switch order (a line that goes high
+40 ns after the clock edge). Its sampling error compares the sampled charge,
+taken from V(top) - vcm and the unit-weighted mean of V(bot) - vin just before
+sample falls, with the ideal charge. top_rise_v is the top plate's largest rise
+above vcm from track start to the sampling instant, and top_low_v its lowest
+point from track end to 200 ns after it.
 
-The track bench figures at each corner are given below.
+The track bench figures at each corner, from the clean-clone CI run of commit
+ee3ffa9, are given below.
 
 ============================ ======= ======= ======= =======
 Figure                       tt      ss_cold ss_hot  ff_hot
 ============================ ======= ======= ======= =======
-error_lsb (LSB)              0.0006  0.0005  0.0011  0.0029
-startup_cycles (cycles)      1.32    1.33    1.33    1.32
-boost_ratio_min              0.911   0.913   0.911   0.908
-oxide_max_v (V)              2.20    2.41    2.29    2.27
-vds_on_max_v (V)             1.86    1.91    1.81    1.94
-cascode_vds_off_v (V)        1.93    2.00    1.63    1.84
+error_lsb (LSB)              0.0032  0.0028  0.0104  0.0035
+startup_cycles (cycles)      2.02    2.19    2.20    1.95
+boost_ratio_min              0.927   0.932   0.923   0.914
+top_rise_v (V)               0.028   0.031   0.041   0.030
+top_low_v (V)                -0.136  -0.129  -0.129  -0.141
+oxide_max_v (V)              2.12    1.90    1.93    2.35
+vds_on_max_v (V)             2.03    1.84    1.81    2.11
+cascode_vds_off_v (V)        2.38    1.99    2.20    1.76
 ============================ ======= ======= ======= =======
 
 boost_ratio_min is the smallest (vg - vin) / vdd at the end of a track phase.
@@ -202,15 +209,23 @@ from the ss_cold column above gave the figures below.
 Figure                       tt, 1.62 V     ff, 1.62 V
                              -40 C          -40 C
 ============================ ============== ==============
-error_lsb (LSB)              0.0005         0.0005
-startup_cycles (cycles)      1.32           1.32
-boost_ratio_min              0.910          0.906
-oxide_max_v (V)              2.27           2.24
+error_lsb (LSB)              0.0029         0.0023
+startup_cycles (cycles)      2.12           2.07
+boost_ratio_min              0.931          0.928
+oxide_max_v (V)              1.92           1.93
 ============================ ============== ==============
+
+The oxide and Vds figures of the track bench cover the devices that the bench
+lists (the gate generator's switches and the bit switches' three switches);
+the stress_margin row of the convert bench covers every switch, switch-gate
+driver and top-plate device of the converter.
 
 The strike_node bench holds track and sample low and injects a double
 exponential (5 ps rise, 100 ps decay) into vg and then into sgate. The peaks
-are given below.
+below are from the schematic cells before the frame change; a tt run with the
+track timing cell and the slimmed bit switch, before the gate generator's slow
+turn-on, gave 0.099 V on vg and 0.081 V on sgate at 250 fC, and the drawn
+sample driver's own row gives 0.079 to 0.085 V (datasheet, section 9).
 
 ============================ ======= =======
 Figure                       tt      ss_hot
@@ -221,19 +236,23 @@ vg_peak_v, 500 fC (V)        0.225   0.282
 sgate_peak_v, 500 fC (V)     0.193   0.242
 ============================ ======= =======
 
-The top-plate switch alone was checked in plain ngspice operating points. Its
-conductance is 117 uS at ss_cold with 0.6 V on its source, and its off-state
-leakage at ff_hot is below 5 pA for a top plate between 0.3 and 1.25 V, which
-is under 0.03 LSB of droop over a 20 us frame.
+The top-plate switch (2.5/0.5 um) was checked in a bench of its own with the
+top plate held through 1 kOhm on 2.7 pF. Its off-state leakage at ff_hot is
+7.7 pA with the top plate at 1.35 V and 20 pA at 0 V, and about 0.6 nA in the
+first bit trial of a full-scale input, where the top plate sits near -0.12 V,
+which gives 0.29 LSB of droop a frame. A 500 fC strike on sgate lets at most
+0.006 fC through it.
 
 6. Limits and open points
 =========================
 
-The oxide figure exceeds vdd by 0.3 to 0.8 V, and the conducting Vds figure
-by up to 0.3 V, in transients a few ns long. The largest oxide values are on
-the bit switches, where a bottom plate that floats during a break-before-make
-gap is pushed beyond the rails by the moving top plate and is caught by its
-junctions. These figures do not meet the oxide rule yet. The off-state Vds
-of Mcascode is the one recorded exception to the Vds rule. The strike
-hardening of the inner driver nodes (gate_p, pull_gate, stage3) is by sizing
+The oxide and conducting-Vds rule is judged by the stress_margin row of the
+convert bench over the whole converter run (datasheet, section 5). The plates
+no longer float at track start or track end, and the top plate stays between
+-0.142 V and 1.345 V around track end, but a plate held through its switch is
+dragged below ground while the floating top plate falls at the DAC reset,
+which leaves the row at -0.49 to -0.52 V. The track bench's oxide_max_v and
+vds_on_max_v cover only the devices listed in the bench. The off-state Vds of
+Mcascode is the one recorded exception to the Vds rule. The strike hardening
+of the inner driver nodes (gate_p, slow_gate, pull_gate, stage3) is by sizing
 only and has no bench of its own.

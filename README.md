@@ -4,6 +4,7 @@ isard-telemetry is a 10-bit, 50 kS/s charge-redistribution SAR ADC on SKY130 for
 A single-ended binary-weighted array of cap_mim_m3_1 units samples the input on its bottom plates while a plain NMOS holds the top plate at vcm, and the opening of that NMOS sets the sampling instant.
 A pfet_01v8_lvt StrongARM latch compares the top plate with vcm.
 At power-up the sequencer shorts the comparator inputs to vcm through the sampling sequence, searches an 8-bit capacitive trim code on the latch nodes and stores it, and then converts continuously.
+Each frame resets the DAC, closes the top-plate switch and starts tracking on three different clock edges, and a shared track timing cell orders every DAC change so that the plates that go down move before the plates that go up.
 The two nodes that could turn a switch on mid-conversion (sgate and the boosted gate vg) have low-impedance pull-downs and added load, so a single-event strike leaves the held charge intact.
 Every device is a 1.8 V device and no block draws static bias current.
 
@@ -14,33 +15,36 @@ Every device is a 1.8 V device and no block draws static bias current.
          │       gate_generator ── vg ──┐       │   (plain NMOS: top ── vcm)       │
          │          ▲ clk, track        │       │                                  │
          └──── bit_switch ×11 ◄─────────┘ bot[10:0] ── cdac ── top ───┬── comparator ── out ──┐
- vref ─────────┘    ▲ track, bit[9:0]                                  │   inn ── vcm         │
+ vref ─────────┘    ▲ hold, hold_n, bit[9:0]                           │   inn ── vcm         │
                     │                                 trim_array ── lat_p, lat_n             │
+               track_timing ◄── clk, track                                                   │
+                    │ clk_late                                                               │
                     └──── sequencer (SystemVerilog) ◄── clk, rst_n ◄──────────────────────────┘
 ```
 
 ## Results
 
 The table below gives the main figures; the datasheet (section 5) gives each row at every corner with its run and view.
-"Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches and the capacitor array as schematics with estimated wire loads.
+"Extracted core" means the comparator, trim array, gate generator and sample driver extracted from their layouts, with the bit switches, the track timing cell and the capacitor array as schematics with estimated wire loads.
 Rows not met or not built yet are listed in `signoff/pending`.
-"Clean-clone CI run" is a whole `.ci/run` of commit c084109 on a clean clone with an empty home folder (design notes, section 6).
+"Clean-clone CI run" is a whole `.ci/run` of commit ee3ffa9 on a clean clone with an empty home folder, which took 20 minutes (design notes, section 6).
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_hot | convert, clean-clone CI run | extracted core |
+| dc_error_typical, dc_error | at most 3 LSB | 0 LSB at ss_cold and ss_hot, 1 LSB at tt and ff_hot | convert, clean-clone CI run | extracted core |
 | calibration_cycles | at most 64 cycles | 51 at every corner | convert, clean-clone CI run | extracted core |
 | strike_250fc | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
 | strike_500fc (stretch) | at least 14 of 16 codes | 14 at tt and ss_hot | strike, clean-clone CI run | extracted core |
-| power | under 12 uW | 5.27 uW (2.53 analog, 2.74 sequencer from its routed netlist) | power, tt, clean-clone CI run | extracted core, routed sequencer |
+| power | under 12 uW | 7.59 uW (3.46 analog, 4.14 sequencer from its routed netlist) | power, tt, clean-clone CI run | extracted core, routed sequencer |
 | offset_trimmed | at most 2 mV | 0 to 0.4 mV at tt, ss_cold, ss_hot and ff_hot (16 samples each) | trim, clean-clone CI run | extracted comparator and trim array |
-| offset_untrimmed (reported) | none | sigma 8.6 mV at tt, 5.1 mV at ss_cold, 9.2 mV at ss_hot, 15.5 mV at ff_hot | trim, clean-clone CI run | extracted comparator and trim array |
-| input_switch_on | at most 0.5 LSB | 0.00006 to 0.0006 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, clean-clone CI run | extracted gate generator and sample driver |
-| gate_startup | at most 12 cycles | 1.32 to 1.35 cycles at every corner | track, clean-clone CI run | extracted gate generator and sample driver |
-| trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.54 mV at ff_hot, 33.1 mV at ss_cold | trim_span, clean-clone CI run | extracted comparator and trim array |
+| offset_untrimmed (reported) | none | sigma 8.8 mV at tt, 5.4 mV at ss_cold, 9.7 mV at ss_hot, 16.5 mV at ff_hot (sample standard deviation of 16) | trim, clean-clone CI run | extracted comparator and trim array |
+| input_switch_on | at most 0.5 LSB | 0.0023 to 0.0029 LSB at tt, ss_cold, ff_hot (1.62 V, -40 C) | track, clean-clone CI run | extracted gate generator and sample driver |
+| gate_startup | at most 12 cycles | 1.95 to 2.20 cycles at every corner | track, clean-clone CI run | extracted gate generator and sample driver |
+| trim_step, trim_range (own rows) | at most 1 mV, at least 25 mV | 0.56 mV at ff_hot, 33.1 mV at ss_cold | trim_span, clean-clone CI run | extracted comparator and trim array |
+| stress_margin (own row) | at least 0 V | -0.52 V at tt, -0.49 V at ss_cold, -0.51 V at ss_hot, -0.50 V at ff_hot, not met | convert, clean-clone CI run | extracted core |
 | cell rows | see the datasheet, section 9 | all met at tt, ss_cold, ff_hot | each cell's configuration | extracted cells |
-| sndr (and sndr_stretch) | at least 55 dB (58 dB) | 61.29 dB at ss_hot, the lowest of the four corners | model, clean-clone CI run | model on block runs of the extracted core |
-| model_agreement | at most 1 LSB | 0 at tt, ss_cold and ss_hot, 1 at ff_hot | model, clean-clone CI run | model against the extracted core |
+| sndr (and sndr_stretch) | at least 55 dB (58 dB) | 61.27 dB at ff_hot, the lowest of the four corners | model, clean-clone CI run | model on block runs of the extracted core |
+| model_agreement | at most 1 LSB | 0 at ss_cold and ss_hot, 1 at tt and ff_hot | convert, clean-clone CI run | model against the extracted core |
 
 ## Setting up
 
