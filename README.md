@@ -60,6 +60,8 @@ The converter runs at the typical corner, on the extracted core, and prints its 
 make convert-tt
 ```
 
+It prints each row that the convert bench holds and exits non-zero when one of them is missed; today that is stress_margin, listed in `signoff/pending`.
+
 The tests pass with the command below, which first builds the cells, the layouts and the sequencer, and installs pytest into a virtual environment under `build/`:
 
 ```
