@@ -382,7 +382,7 @@ Delays without long-channel chains.
    The limiter's own channel charge kicked the ramp by 0.16 V at L = 16 um and 0.26 V with limiters on both sides, so only NMOS limiters of L = 8 um remain.
    PMOS-limited delays spread 3.1 times (hold) and 3.7 times (order) over the corners; the order delay now uses two NMOS-limited ramps, one for each clock edge, and a NAND latch (1.6 to 1.9 times).
    The latch's stack node fell to -0.2 V with the feedback input next to vss; the ramp input now sits there.
-   Every inner node stays within 0.1 V of the rails at ss_cold, tt and ff_hot; the order delay draws 0.47 pC an edge at tt (1.0 uW at 1.2 million edges a second) against 0.14 pC for the old chain.
+   Every inner node stays within 0.1 V of the rails at ss_cold, tt and ff_hot in the cell's own bench, and in the convert bench of the clean-clone CI run the cell's worst device margin is -0.09 to -0.13 V (ordinary logic overshoot, with the track input from the sequencer's bridge), against -0.58 V for the L = 4 chain; the order delay draws 0.47 pC an edge at tt (1.0 uW at 1.2 million edges a second) against 0.14 pC for the old chain.
 
 Stress row not met.
    The convert bench (clean-clone CI run of commit ee3ffa9, extracted gate generator, sample driver, comparator and trim array) gives stress_margin_v of -0.52 V at tt, -0.49 V at ss_cold, -0.51 V at ss_hot and -0.50 V at ff_hot, against -0.36 V for the landed design at tt in the same measurement (a ``signoff sim`` of the convert bench on the landed cells).
