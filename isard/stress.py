@@ -129,31 +129,25 @@ class Probe:
         self.devices = devices
 
     @classmethod
-    def from_text(cls, cells_text, core_text, path, top_nodes):
-        """path is the core's instance path below the top (xadc.xcore), and
-        top_nodes maps each port of its outermost subcircuit to a top net."""
+    def from_text(cls, cells_text, core_text, path, top_subckt, top_nodes):
+        """path is the core's instance path below the top (xadc.xcore), whose
+        first instance places top_subckt with its ports on the top nets of
+        top_nodes."""
         library = subcircuits(cells_text)
         library.update(subcircuits(core_text))
-        frames = []
+        if top_subckt not in library:
+            raise measure.MeasureError(f"no subcircuit {top_subckt}")
         names = path.lower().split(".")
-        outer = top_nodes
-        prefix = ""
-        subckt = None
-        for depth, name in enumerate(names):
-            if depth == 0:
-                subckt = top_nodes.get("__subckt__")
-                mapping = {port: outer[port] for port in library[subckt]["ports"]} if subckt in library else None
-                if mapping is None:
-                    raise measure.MeasureError(f"no subcircuit for {name}")
-            else:
-                parent = library[subckt]
-                match = [entry for entry in instances(parent, library) if entry[0] == name]
-                if not match:
-                    raise measure.MeasureError(f"no instance {name} in {subckt}")
-                _, nodes, subckt = match[0]
-                mapping = dict(zip(library[subckt]["ports"], [resolve(node, frames, prefix) for node in nodes]))
+        frames = [dict(top_nodes)]
+        prefix = f"{names[0]}."
+        subckt = top_subckt
+        for name in names[1:]:
+            match = [entry for entry in instances(library[subckt], library) if entry[0] == name]
+            if not match:
+                raise measure.MeasureError(f"no instance {name} in {subckt}")
+            _, nodes, subckt = match[0]
+            frames.append(dict(zip(library[subckt]["ports"], [resolve(node, frames, prefix) for node in nodes])))
             prefix = f"{prefix}{name}."
-            frames.append(mapping)
         core = library[subckt]
         top_plate = [resolve(net, frames, prefix) for net in TOP_PLATE_NETS]
         devices = []
@@ -195,8 +189,7 @@ class Probe:
         subckt = nodes[-1]
         if subckt not in library:
             raise measure.MeasureError(f"{top} places {subckt}, which the netlist lacks")
-        top_nodes = dict(zip(library[subckt]["ports"], nodes[:-1]), __subckt__=subckt)
-        return cls.from_text(cells_text, core_text, path, top_nodes)
+        return cls.from_text(cells_text, core_text, path, subckt, dict(zip(library[subckt]["ports"], nodes[:-1])))
 
     def nodes(self):
         found = []

@@ -36,11 +36,11 @@ xcore vdd vss vin vref vcm clk track
 """
 
 TOP = {"vdd": "vdd", "vss": "vss", "vin": "vin", "vref": "vref", "vcm": "vcm", "clk": "clk",
-       "rst_n": "rst_n", "vg": "vg", "top": "top", "__subckt__": "isard_adc"}
+       "rst_n": "rst_n", "vg": "vg", "top": "top"}
 
 
 def probe():
-    return stress.Probe.from_text(CELLS, CORE, "xadc.xcore", TOP)
+    return stress.Probe.from_text(CELLS, CORE, "xadc.xcore", "isard_adc", TOP)
 
 
 def test_nets_named_from_the_top():
@@ -128,7 +128,7 @@ def test_garbled_figure_fails():
 
 def test_missing_instance_fails():
     with pytest.raises(measure.MeasureError):
-        stress.Probe.from_text(CELLS, CORE, "xadc.xnothing", TOP)
+        stress.Probe.from_text(CELLS, CORE, "xadc.xnothing", "isard_adc", TOP)
 
 
 def test_ranked_lists_every_voltage_worst_first():
