@@ -234,7 +234,7 @@ Converter benches still too slow for CI.
 Converter benches still CPU-bound after the breakpoint cut.
    The clean-clone CI run of the changes above passed in 4710 s of wall time (the spec stage of the converter configuration took 4452 s), above the 45 minutes that CI may take.
    A ``rusage`` profile of 12 cycles of the convert deck (extracted core, tt) gave 3227 equations, 3.2 Newton iterations a time point, 33.7 s of 46.3 s in loading the matrix and 8.7 s in factoring and solving it; the 1024 unit capacitors, each a kit subcircuit with two internal nodes, made about 2000 of the equations.
-   Runs of 40 cycles of the convert deck at tt, two at a time: 192 s as it was; 168 s with the capacitor array as one kit capacitor a bit (MF = 2^k, the same mismatch spread); 153 s with that and the KLU solver, not adopted (its decisions were not compared); 127 s with that and device bypass.
+   Runs of 40 cycles of the convert deck at tt, two at a time: 192 s as it was; 168 s with the capacitor array as one kit capacitor a bit (m = 2^k, which in a mismatch run gives each bit one unit's relative spread); 153 s with that and the KLU solver, not adopted (its decisions were not compared); 127 s with that and device bypass.
    Device bypass is kept in the convert, strike and power benches (benches/converter_fixture.spice): there the calibration in the same run absorbs the small move of the flip level that it gives, and a ``signoff sim`` of convert with both changes gave every code exactly at tt and at ff_hot, the centre of code 1023 included.
    The trim bench, which resolves 0.4 mV, keeps it off.
    The trim array's drivers were the largest part of the trim bench's transistors (112 driver fingers of 152 in the extracted array, against 39 in the comparator and 13 in the sample driver).
@@ -277,10 +277,10 @@ Oxide stress at track start.
    A cure needs the track start and the DAC reset sequenced apart from the top-plate switch, which changes the frame and goes to review first.
    The rule stays unmet and listed in ``signoff/pending``.
 
-Strike on vg just before the sampling instant.
+Strike on vg late in tracking.
    The strike sweep (``make strike-sweep``, 250 fC, extracted cells, 16 instants a node) found sgate robust at every instant at tt.
-   vg corrupts the code when struck 2 ns before the sampling instant (7 LSB) and at the sampling instant (5 LSB), and at no other instant.
-   A strike lifts vg while it is high in track, the input switches' gate capacitance kicks the bottom plates and vin, and the disturbance decays through vin's 1 kOhm source in about 3 ns, so it is still there when the top plate opens.
+   vg corrupts the code when struck 2 ns before the sampling instant (7 LSB) and at the sampling instant (5 LSB), and the sweep struck vg no earlier in the track phase; strikes earlier in the last tens of ns of tracking fail as well.
+   A strike lifts vg while it is high in track, the input switches' gate capacitance kicks the bottom plates and vin, and the disturbance decays through vin's 1 kOhm source over tens of ns, so it is still there when the top plate opens.
    The spike on vg decays through the bootstrap PMOS into the boost capacitor, so its area is about the strike charge times that device's resistance, and a wider bootstrap PMOS is the direct cure; the 8 um device raised the oxide stress (above) and was taken back.
    Both instants are among the eight vg strikes of the binding bench.
 
@@ -441,7 +441,7 @@ The ss_hot runs logged time-reversal messages of the co-simulation (before the s
      - 0
      - 0
 
-vg is weakest in the last few ns before the sampling instant, so the binding strike bench strikes it at 2 ns before and at the sampling instant, and also at the release of track, a decision edge, a DAC update and both of its levels.
+vg is weakest over the last tens of ns of tracking, so the binding strike bench strikes it at 2 ns before and at the sampling instant, and also at the release of track, a decision edge, a DAC update and both of its levels.
 With an 8 um bootstrap PMOS (a hardening attempt that was taken back, section 2.8) a tt run of eight vg strikes gave 6, 7, 7, 6 and 2 LSB at 5, 2 and 1 ns before, at and 1 ns after the sampling instant, so the wider device did not help.
 sgate held at every instant at both corners.
 

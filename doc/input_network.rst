@@ -98,10 +98,11 @@ sgate  out       gate of the top-plate switch
 
 The capacitor DAC has the ports top, b9 to b0, bd and vss. Bit bk carries 2^k
 units and bd carries one dummy unit. The units of a bit are one cap_mim_m3_1
-instance of 1 x 1 um with the kit's multiplier MF = 2^k, top plate (c0) on
-top: the kit's model draws one mismatch term scaled by 1/sqrt(MF), which has
-the spread of 2^k separate units, and the netlist carries 11 capacitors instead
-of 1024 (each is a subcircuit with two internal nodes). The schematic is
+instance of 1 x 1 um with m = MF = 2^k, top plate (c0) on top, so the netlist
+carries 11 capacitors instead of 1024. In the kit's combined models the
+instance takes mult, not MF, so a mismatch run of the netlist draws one unit's
+relative error for a whole bit and overstates the array's mismatch; the
+converter model draws every unit from the kit's matching law. The schematic is
 written by scripts/cdac_schematic.py and rebuilt by the rule in cdac.mk.
 
 3. Sizes

@@ -14,10 +14,10 @@ import sys
 BITS = [f"b{k}" for k in range(9, -1, -1)] + ["bd"]
 UNITS = {f"b{k}": 2 ** k for k in range(10)} | {"bd": 1}
 
-# One instance per bit, its units as the kit's multiplier: MF units of 1 x 1 um
-# share one mismatch draw scaled by 1/sqrt(MF), as MF separate units would, and
-# the netlist carries 11 capacitors instead of 1024 (each unit is a subcircuit
-# with two internal nodes in the kit's model).
+# One instance per bit of 1 x 1 um with m = MF = 2^k, so the netlist carries
+# 11 capacitors instead of 1024. The kit's combined models take mult, not MF, so
+# a mismatch run of the netlist draws one unit's relative error for a whole bit
+# and overstates the array's mismatch; the converter model draws every unit.
 PITCH_X = 160
 TOP_Y = -120
 CAP_Y = 0
