@@ -530,6 +530,7 @@ The model's own faults: with bits 3 and 2 swapped in the array the model gives 4
 A whole ``.ci/run`` of commit ee3ffa9 on a clean clone, with an empty home folder, the shared folder beside it and nothing else running on the machine, exited 0 after 19 minutes 47 seconds of wall time and 136 minutes of user CPU time.
 The converter configuration ended SIGNOFF OPEN, with 17 of its 18 spec items passed in 1016 s (stress_margin, listed in ``signoff/pending``, is the one open) and its three planted faults caught in 117 s; every cell configuration ended SIGNOFF PASS.
 A second clean-clone run, of commit e233fe1 (these records and the track bench's list of the gate generator's new devices), exited 0 after 21 minutes 56 seconds with the same verdicts and the same figures.
+A third, of commit f01db5e (words in the documents only), exited 0 after 29 minutes 28 seconds with the same verdicts and the same converter codes; its benches printed about 1.6 times the CPU time of the table below (convert 542 to 585 s, strike 666 to 763 s) with no circuit or bench changed.
 The table below gives each bench's CPU time in the first run, as the benches print it (cpu_s), with up to eight simulations at once.
 
 ============== ====== ================= ================================================

@@ -15,9 +15,8 @@ BITS = [f"b{k}" for k in range(9, -1, -1)] + ["bd"]
 UNITS = {f"b{k}": 2 ** k for k in range(10)} | {"bd": 1}
 
 # One instance per bit of 1 x 1 um with m = MF = 2^k, so the netlist carries
-# 11 capacitors instead of 1024. The kit's combined models take mult, not MF, so
-# a mismatch run of the netlist draws one unit's relative error for a whole bit
-# and overstates the array's mismatch; the converter model draws every unit.
+# 11 capacitors instead of 1024; what that does to a mismatch run is in the
+# input network document, section 2.
 PITCH_X = 160
 TOP_Y = -120
 CAP_Y = 0
