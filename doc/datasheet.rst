@@ -419,7 +419,7 @@ The items below are open, and each stands in ``signoff/pending``, which CI print
 
 - Device stress (row stress_margin, at least 0 V): -0.49 to -0.52 V at the four corners in the convert bench. The plates no longer float at track start or track end, but a plate held through its switch is dragged below ground while the floating top plate falls at the DAC reset, by up to 0.5 V on the MSB plate (design notes, section 2.10).
 - The untrimmed offset sigma is 8.8 mV at tt and 16.5 mV at ff_hot against the 6 mV budget; the trim covers it (trim codes 66 to 193 of 0 to 255) and the trimmed offset meets its row.
-- A strike on vg during the last tens of ns of tracking corrupts the code, by up to 12 LSB at 250 fC and 24 LSB at 500 fC (tt), so the strike rows are met with no margin (14 of 16) at the instants of section 8, and a third vg strike in that window would fail them.
+- A strike on vg during the last tens of ns of tracking corrupts the code, by up to 12 LSB at 250 fC and 24 LSB at 500 fC (tt, strike bench on the extracted core, clean-clone CI run of commit ee3ffa9), so the strike rows are met with no margin (14 of 16) at the instants of section 8, and a third vg strike in that window would fail them.
 - Striking vg and sgate in the same frame, which would halve the strike bench's frames, is not done, because with both vg strikes near the sampling instant still corrupting a code each, a wrong code counted against both strikes of its frame would read 12 of 16.
 - At three crossings the comparator's untrimmed flip level lies more than 0.5 LSB from zero (the converter trims it); at ff, 1.62 V and 105 C the track bench samples 2.1 LSB high because vin sits 1.4 mV above its source while tracking 0 V, while the convert bench reads every code exactly there; at ff, 1.98 V, 105 C with passives high the top plate falls to -0.21 V after track end (design notes, section 4).
 - The 64-sample offset run outside CI was run at tt only: 0 to 0.4 mV after trim, untrimmed sigma 7.4 mV (design notes, section 2.7).
